@@ -1,0 +1,35 @@
+# Burst-mode APC macro
+
+PYTHON ?= python3
+CORNER ?= tt
+RATE ?= 1e9
+ZD ?= 0.5
+
+.PHONY: all rtl check signoff test loop clean
+
+all: rtl
+
+# Counter for co-simulation
+build/rtl/apc_ctrl.vvp: rtl/apc_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+rtl: build/rtl/apc_ctrl.vvp
+
+# Unit tests of the measurement code
+check:
+	$(PYTHON) -m pytest -q tests
+
+# Every row at every corner
+signoff: rtl
+	signoff run signoff/apc.toml
+
+# What CI runs
+test: check signoff
+
+# Whole loop at one corner, printing the code after each burst
+loop: rtl
+	signoff sim signoff/apc.toml loop64 --corner $(CORNER) --at rate=$(RATE),zd=$(ZD)
+
+clean:
+	rm -rf build

@@ -1,0 +1,96 @@
+* DAC output edges and charge per pulse at code 30
+.include ../circuits/apc_bias.sp
+.include ../circuits/apc_mirror.sp
+.include ../circuits/apc_dac.sp
+
+* Supplies
+Vdda vdda 0 {vdd}
+Vssa vssa 0 0
+Vpwr_dn pwr_dn 0 0
+
+* Reference: 540 uA with its source impedance
+Vref_supply ref_supply 0 {vdd}
+Iref ref_supply iref 540u
+Rref ref_supply iref 1Meg
+Cref ref_supply iref 1p
+
+* Bias and mirror as in the product, mirror outputs held at 0.8 V
+Xbias iref ncas vcb vcl vkeep pwr_dn vdda vssa apc_bias
+Xmirror iref a a2 ncas vssa apc_mirror
+Va a 0 0.8
+Va2 a2 0 0.8
+
+* Code 30
+Vcode5 code5 0 0
+Vcode4 code4 0 {vdd}
+Vcode3 code3 0 {vdd}
+Vcode2 code2 0 {vdd}
+Vcode1 code1 0 {vdd}
+Vcode0 code0 0 0
+
+* Data: ones for 10 ns to settle, then 10 at 1 Gb/s with the ones in 11-12 ns, 13-14 ns and so on
+Vdata data 0 pulse(1 0 10n 1p 1p 1n 2n)
+Vdata_bar data_bar 0 pulse(0 1 10n 1p 1p 1n 2n)
+Aadc [data data_bar] [data_digital data_bar_digital] to_digital
+.model to_digital adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
+Adac [data_bar_digital data_digital] [dd_drive ddb_drive] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+Xdd_driver dd_drive vssa vssa vdda vdda dd sky130_fd_sc_hd__inv_4
+Xddb_driver ddb_drive vssa vssa vdda vdda ddb sky130_fd_sc_hd__inv_4
+
+* Laser and dummy load levels through sense sources
+Vout_level out_level 0 1.2
+Voutb_level outb_level 0 1.2
+Vsense_out out_level iout 0
+Vsense_outb outb_level ioutb 0
+
+Xdac code5 code4 code3 code2 code1 code0 dd ddb iout ioutb iref ncas vdda vssa apc_dac
+
+.control
+save i(vsense_out) i(vsense_outb) v(dd) v(ddb) v(xdac.sum)
+echo "dac_edges: transient, 26 ns"
+tran 1p 26n 0 2p
+
+* Levels: settled one before the pattern, middle of a late zero
+meas tran level_high avg i(vsense_out) from=8n to=10n
+meas tran level_low avg i(vsense_out) from=20.3n to=20.7n
+let span = level_high - level_low
+let level_10 = level_low + 0.1 * span
+let level_50 = level_low + 0.5 * span
+let level_90 = level_low + 0.9 * span
+let half_supply = 0.5 * vecmax(v(dd))
+
+* Fifth one of the pattern, 19 to 20 ns
+meas tran rise_time trig i(vsense_out) val=$&level_10 rise=1 td=18.5n targ i(vsense_out) val=$&level_90 rise=1 td=18.5n
+meas tran fall_time trig i(vsense_out) val=$&level_90 fall=1 td=19.5n targ i(vsense_out) val=$&level_10 fall=1 td=19.5n
+meas tran rise_delay trig v(dd) val=$&half_supply rise=1 td=18.5n targ i(vsense_out) val=$&level_50 rise=1 td=18.5n
+meas tran fall_delay trig v(dd) val=$&half_supply fall=1 td=19.5n targ i(vsense_out) val=$&level_50 fall=1 td=19.5n
+meas tran pulse_charge integ i(vsense_out) from=18.5n to=20.5n
+meas tran peak_current max i(vsense_out) from=18.5n to=20.5n
+meas tran sum_low min v(xdac.sum) from=18.5n to=20.5n
+meas tran sum_settled avg v(xdac.sum) from=8n to=10n
+
+let rise_ps = rise_time * 1e12
+let fall_ps = fall_time * 1e12
+let delay_rise_ps = rise_delay * 1e12
+let delay_fall_ps = fall_delay * 1e12
+let high_ua = level_high * 1e6
+let low_ua = level_low * 1e6
+let charge_per_pulse_fc = pulse_charge * 1e15
+let charge_error_pct = (pulse_charge / (540e-6 * 1e-9) - 1) * 100
+let pulse_width_ps = pulse_charge / level_high * 1e12
+let peak_ua = peak_current * 1e6
+let sum_dip_mv = (sum_settled - sum_low) * 1e3
+echo "high_ua = $&high_ua"
+echo "low_ua = $&low_ua"
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
+echo "delay_rise_ps = $&delay_rise_ps"
+echo "delay_fall_ps = $&delay_fall_ps"
+echo "charge_per_pulse_fc = $&charge_per_pulse_fc"
+echo "charge_error_pct = $&charge_error_pct"
+echo "pulse_width_ps = $&pulse_width_ps"
+echo "peak_ua = $&peak_ua"
+echo "sum_dip_mv = $&sum_dip_mv"
+.endc
+.end

@@ -1,0 +1,76 @@
+* APC counter in co-simulation
+.subckt apc_ctrl_cosim clk rst_n burst_en pwr_dn dec init5 init4 init3 init2 init1 init0
++ strobe rst_int smp code5 code4 code3 code2 code1 code0 vddd vssd
+
+* Input gates
+* Each input passes a pair of inv_1, so the pin sees the gate load of an
+* input buffer and the bridge reads a full-swing edge.
+Xin_clk_a     clk           vssd vssd vddd vddd clk_n       sky130_fd_sc_hd__inv_1
+Xin_clk_b     clk_n         vssd vssd vddd vddd clk_in      sky130_fd_sc_hd__inv_1
+Xin_rst_a     rst_n         vssd vssd vddd vddd rst_n_n     sky130_fd_sc_hd__inv_1
+Xin_rst_b     rst_n_n       vssd vssd vddd vddd rst_n_in    sky130_fd_sc_hd__inv_1
+Xin_burst_a   burst_en      vssd vssd vddd vddd burst_en_n  sky130_fd_sc_hd__inv_1
+Xin_burst_b   burst_en_n    vssd vssd vddd vddd burst_en_in sky130_fd_sc_hd__inv_1
+Xin_pwr_a     pwr_dn        vssd vssd vddd vddd pwr_dn_n    sky130_fd_sc_hd__inv_1
+Xin_pwr_b     pwr_dn_n      vssd vssd vddd vddd pwr_dn_in   sky130_fd_sc_hd__inv_1
+Xin_dec_a     dec           vssd vssd vddd vddd dec_n       sky130_fd_sc_hd__inv_1
+Xin_dec_b     dec_n         vssd vssd vddd vddd dec_in      sky130_fd_sc_hd__inv_1
+Xin_init5_a   init5         vssd vssd vddd vddd init5_n     sky130_fd_sc_hd__inv_1
+Xin_init5_b   init5_n       vssd vssd vddd vddd init5_in    sky130_fd_sc_hd__inv_1
+Xin_init4_a   init4         vssd vssd vddd vddd init4_n     sky130_fd_sc_hd__inv_1
+Xin_init4_b   init4_n       vssd vssd vddd vddd init4_in    sky130_fd_sc_hd__inv_1
+Xin_init3_a   init3         vssd vssd vddd vddd init3_n     sky130_fd_sc_hd__inv_1
+Xin_init3_b   init3_n       vssd vssd vddd vddd init3_in    sky130_fd_sc_hd__inv_1
+Xin_init2_a   init2         vssd vssd vddd vddd init2_n     sky130_fd_sc_hd__inv_1
+Xin_init2_b   init2_n       vssd vssd vddd vddd init2_in    sky130_fd_sc_hd__inv_1
+Xin_init1_a   init1         vssd vssd vddd vddd init1_n     sky130_fd_sc_hd__inv_1
+Xin_init1_b   init1_n       vssd vssd vddd vddd init1_in    sky130_fd_sc_hd__inv_1
+Xin_init0_a   init0         vssd vssd vddd vddd init0_n     sky130_fd_sc_hd__inv_1
+Xin_init0_b   init0_n       vssd vssd vddd vddd init0_in    sky130_fd_sc_hd__inv_1
+
+* Input bridges at half supply
+Ain [%vd(clk_in vssd) %vd(rst_n_in vssd) %vd(burst_en_in vssd) %vd(pwr_dn_in vssd)
++ %vd(dec_in vssd) %vd(init5_in vssd) %vd(init4_in vssd) %vd(init3_in vssd)
++ %vd(init2_in vssd) %vd(init1_in vssd) %vd(init0_in vssd)]
++ [d_clk d_rst_n d_burst_en d_pwr_dn d_dec d_init5 d_init4 d_init3 d_init2 d_init1 d_init0]
++ ctrl_sense
+.model ctrl_sense adc_bridge in_low={vdd/2} in_high={vdd/2}
++ rise_delay=10p fall_delay=10p
+
+* Counter in Icarus
+* Inputs and outputs follow the module's port order, vectors from the top bit.
+* The 350 ps output delay is the clock to output time of the kit's dfrtp_1
+* at typical, in place of the bridge's default of 1 ns.
+Actrl [d_clk d_rst_n d_burst_en d_pwr_dn d_dec d_init5 d_init4 d_init3 d_init2 d_init1 d_init0]
++ [d_strobe d_rst_int d_smp d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ ctrl_logic
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/apc_ctrl.vvp"]
++ delay=350p
+
+* Output bridges
+Aout [d_strobe d_rst_int d_smp d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ [strobe_level rst_int_level smp_level code5_level code4_level code3_level code2_level code1_level code0_level]
++ ctrl_drive
+.model ctrl_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ t_rise=50p t_fall=50p
+
+* Output drivers
+Xout_strobe_a strobe_level  vssd vssd vddd vddd strobe_n    sky130_fd_sc_hd__inv_2
+Xout_strobe_b strobe_n      vssd vssd vddd vddd strobe      sky130_fd_sc_hd__inv_4
+Xout_rst_a    rst_int_level vssd vssd vddd vddd rst_int_n   sky130_fd_sc_hd__inv_2
+Xout_rst_b    rst_int_n     vssd vssd vddd vddd rst_int     sky130_fd_sc_hd__inv_4
+Xout_smp_a    smp_level     vssd vssd vddd vddd smp_n       sky130_fd_sc_hd__inv_2
+Xout_smp_b    smp_n         vssd vssd vddd vddd smp         sky130_fd_sc_hd__inv_4
+Xout_code5_a  code5_level   vssd vssd vddd vddd code5_n     sky130_fd_sc_hd__inv_2
+Xout_code5_b  code5_n       vssd vssd vddd vddd code5       sky130_fd_sc_hd__inv_4
+Xout_code4_a  code4_level   vssd vssd vddd vddd code4_n     sky130_fd_sc_hd__inv_2
+Xout_code4_b  code4_n       vssd vssd vddd vddd code4       sky130_fd_sc_hd__inv_4
+Xout_code3_a  code3_level   vssd vssd vddd vddd code3_n     sky130_fd_sc_hd__inv_2
+Xout_code3_b  code3_n       vssd vssd vddd vddd code3       sky130_fd_sc_hd__inv_4
+Xout_code2_a  code2_level   vssd vssd vddd vddd code2_n     sky130_fd_sc_hd__inv_2
+Xout_code2_b  code2_n       vssd vssd vddd vddd code2       sky130_fd_sc_hd__inv_4
+Xout_code1_a  code1_level   vssd vssd vddd vddd code1_n     sky130_fd_sc_hd__inv_2
+Xout_code1_b  code1_n       vssd vssd vddd vddd code1       sky130_fd_sc_hd__inv_4
+Xout_code0_a  code0_level   vssd vssd vddd vddd code0_n     sky130_fd_sc_hd__inv_2
+Xout_code0_b  code0_n       vssd vssd vddd vddd code0       sky130_fd_sc_hd__inv_4
+.ends apc_ctrl_cosim

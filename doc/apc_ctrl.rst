@@ -1,0 +1,133 @@
+APC counter
+===========
+
+``apc_ctrl`` sequences the integrating node around each burst and moves the
+6-bit DAC code one step after it. It is one SystemVerilog module,
+``rtl/apc_ctrl.sv``, on ``vddd`` at the analog supply level, clocked at
+250 MHz. Between bursts it holds the node parked, with ``rst_int`` and ``smp``
+high. When a burst starts it releases the node, and when the burst ends it
+strobes the latch and counts on the latch's decision.
+
+Ports
+-----
+
+========== ========= =====================================================
+Port       Direction Description
+========== ========= =====================================================
+clk        input     250 MHz clock
+rst_n      input     Asynchronous reset, active low; loads ``init``
+burst_en   input     High during a burst, preamble included; synchronous
+pwr_dn     input     Power-down, asynchronous; two flops synchronise it
+dec        input     Latch decision; 1 counts down, 0 counts up
+init[5:0]  input     Code after reset; static while ``rst_n`` is low
+strobe     output    Latch strobe, one cycle
+rst_int    output    Node reset, high while parked
+smp        output    Reference sample, high while parked
+code[5:0]  output    DAC code, saturating at 0 and 63
+========== ========= =====================================================
+
+Burst sequence
+--------------
+
+Cycles are counted in rising ``clk`` edges. The release edge is the first edge
+that samples ``burst_en`` high once the node has been parked for five cycles.
+The first edge that samples it low after the release is the end edge.
+
+===================== ====================================================
+Edge                  Action
+===================== ====================================================
+Release               ``rst_int`` falls
+Release + 1           ``smp`` falls
+Release + 2           First data bit starts (8 ns after the release edge)
+End                   ``strobe`` rises
+End + 1               ``strobe`` falls, ``dec`` is registered, the code
+                      moves one step, ``rst_int`` and ``smp`` rise
+===================== ====================================================
+
+You align the data to the release edge. Raise ``burst_en`` so that the first
+edge that samples it high comes 8 ns before the first data bit, and lower it
+so that the first edge that samples it low comes after the last bit. The
+latch must present ``dec`` by the edge after the strobe.
+
+The node stays parked for at least five cycles after each count. A burst that
+raises ``burst_en`` earlier is not cut short: its release waits until the
+fifth parked cycle, so its data moves later against the release. With
+``burst_en`` low for six samples after the end edge, the next release is not
+delayed. The shortest spacing from the last bit of one burst to the first bit
+of the next is therefore eight cycles (32 ns).
+
+Power-down and reset
+--------------------
+
+While the synchronised ``pwr_dn`` is high, the node is parked, no strobe is
+issued and the code is frozen. The code is kept through power-down. A burst
+that power-down cuts between its release and its count gives neither strobe
+nor count, and it is not released again before ``burst_en`` has been low.
+A strobe is only issued when its count is certain, so power-down never leaves
+a strobe without its count.
+
+After ``pwr_dn`` falls, two synchroniser edges pass and the node then rests
+for five cycles. If ``pwr_dn`` falls between edges 0 and 1, the earliest
+release is edge 7, 24 to 28 ns after the fall, and the first data bit comes
+8 ns later. A burst whose ``burst_en`` is already high then is released at
+edge 7.
+
+``rst_n`` low parks the node and loads ``init`` at once, with no clock edge.
+After ``rst_n`` rises the counter behaves as after a power-down release, so
+the earliest release is the seventh edge. A burst whose ``burst_en`` is still
+high at the first edge after ``rst_n`` rises is treated as cut and skipped.
+
+Timing
+------
+
+``flow/apc_ctrl.sdc`` constrains the counter for the stock OpenROAD flow on
+sky130hd at 4 ns, with 100 ps of clock uncertainty and a 5 % derate. The slow
+corner is the kit's ss library at 1.60 V and -40 C, the fast corner its ff
+library at 1.95 V and -40 C.
+
+========== ===============================================================
+Port       Budget
+========== ===============================================================
+burst_en   Arrives within 1.6 ns of the edge
+dec        Arrives within 2.6 ns of the edge that raised ``strobe``
+outputs    Settle 1.5 ns before the next edge
+rst_n,     Reach their flops within one period; no hold check
+pwr_dn,
+init
+========== ===============================================================
+
+The strobe, the latch and ``dec`` share one cycle. At the slow corner
+``strobe`` reaches its pin 1.9 ns after the edge, so the latch has 0.7 ns
+from the strobe at its pin to ``dec`` at the counter's pin.
+
+Verification
+------------
+
+``scripts/logic_bench.py`` compiles and runs the testbench in
+``benches/logic/`` with Icarus. The testbench compares every output after
+every edge with a reference model written apart from the RTL. It covers
+counting in both directions, saturation at 0 and 63, bursts of 32 and 64 bits
+at both rates with minimum and random gaps, gaps that are too short, long idle
+gaps, ``pwr_dn`` at gap cycles 1, 4 and 7, around the end edge and inside
+bursts, ``rst_n`` inside bursts and a random soak of 4000 bursts from a fixed
+seed. Its reset test counts every output bit that is unknown before the first
+clock edge and for 20 cycles after ``rst_n`` rises, with ``dec`` unknown.
+
+``scripts/flow.sh`` runs the flow into ``build/flow`` and times the routed
+design at both corners. ``benches/ctrl_cosim.sp`` runs the counter in ngspice
+through ``benches/lib/ctrl.sp``, the co-simulation wrapper that the loop
+benches use, and reads the code after four bursts.
+
+========================== ================== ==========================
+Figure                     Result             Run
+========================== ================== ==========================
+``logic.failures``         0 of 179,607       ``scripts/logic_bench.py``
+``logic.unknown_outputs``  0                  ``scripts/logic_bench.py``
+``flow.violations``        0                  ``scripts/flow.sh``
+``flow.setup_slack_ns``    0.081 (slow)       ``scripts/flow.sh``
+``flow.hold_slack_ns``     0.137 (fast)       ``scripts/flow.sh``
+Code after four bursts     26, 27, 28, 27, 26 ``ctrl_cosim`` at tt,
+                                              ss_cold and ff_hot
+========================== ================== ==========================
+
+The flow's own ``make lvs`` is not run, because it fails as installed.
