@@ -20,8 +20,8 @@ Vsmp smp 0 {reset*vdd}
 * X is forced through a switchable 1 ohm, or left to the reset
 Vforce xforce 0 {level}
 Rforce xforce x {forced ? 1 : 1e12}
-Xbias iref ncas vcb vcl vkeep pwr_dn vdda vssa apc_bias
-Xcore x r iref d db rst_int smp ncas vcb vcl vkeep vdda vssa apc_core
+Xbias iref ncas vcb vcl vcu vkeep pwr_dn vdda vssa apc_bias
+Xcore x r iref d db rst_int smp ncas vcb vcl vcu vkeep vdda vssa apc_core
 
 .control
 set nobreak
@@ -81,6 +81,15 @@ reset
 op
 let clamp = abs(@m.xcore.xnode.xmcl.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "clamp_low_ua = $&clamp"
+
+* X at the top of the working range
+let high = $vrv + 0.25
+set highv = "$&high"
+alterparam level=$highv
+reset
+op
+let upper = abs(@m.xcore.xnode.xmcu.msky130_fd_pr__pfet_01v8[id]) * 1e6
+echo "upper_clamp_high_ua = $&upper"
 
 * Monitor current gone: the clamp carries the whole reference
 alterparam forced=0

@@ -17,7 +17,7 @@ Rref ref_supply iref 1Meg
 Cref ref_supply iref 1p
 
 * Bias and mirror as in the product, mirror outputs held at 0.8 V
-Xbias iref ncas vcb vcl vkeep pwr_dn vdda vssa apc_bias
+Xbias iref ncas vcb vcl vcu vkeep pwr_dn vdda vssa apc_bias
 Xmirror iref a a2 ncas vssa apc_mirror
 Va a 0 0.8
 Va2 a2 0 0.8

@@ -36,9 +36,9 @@ Vgain gain 0 pwl(0 {1+(center+step)/540} {sleep2+20n} {1+(center+step)/540} {sle
 * Data: fixed pattern in two burst windows, plus the hold-high window
 Vpattern pattern 0 pwl(0 {low} {start1} {low} {start1+edge} {vdd} {start1+high} {vdd} {start1+high+edge} {low} {start1+period} {low}) r={start1}
 Vwindow window 0 pwl(0 0 {tmeasure} 0 {tmeasure+edge} 1 {tmeasure+24n} 1 {tmeasure+24n+edge} 0
-+ {start1-edge} 0 {start1} 1 {end1} 1 {end1+edge} 0 {start2-edge} 0 {start2} 1 {end2} 1 {end2+edge} 0)
++ {start1-2*edge} 0 {start1-edge} 1 {end1+edge} 1 {end1+2*edge} 0 {start2-2*edge} 0 {start2-edge} 1 {end2+edge} 1 {end2+2*edge} 0)
 Vhold hold 0 pwl(0 0 {tmeasure} 0 {tmeasure+edge} 1 {tmeasure+24n} 1 {tmeasure+24n+edge} 0)
-Bdata dataideal 0 v={max(v(hold)*vdd, v(pattern)*v(window))}
+Bdata dataideal 0 v={v(hold)*vdd + v(pattern)*v(window)}
 Xdatadrive dataideal datain vddd vssa digital_driver
 
 * Control: reset and sample released before each burst, strobe after it
@@ -72,20 +72,24 @@ Xload dec vssa vssa vddd vddd decb sky130_fd_sc_hd__inv_1
 .csparam strobe1={end1+4n} strobe2={end2+4n} rstart1={release1+4n} rstart2={release2+4n}
 .csparam decread1={end1+7n} decread2={end2+7n}
 .csparam center={center} step={step} wake1={wake1} final1={end1-20n} final2={end1}
-.tran 10p {tstop}
+.tran 50p {tstop}
 .control
 set nobreak
 save mon xapc.r dec gain v.xlaser.vsense#branch virefsense#branch @m.xapc.xcore.xmirror.xm2_01.xmu.msky130_fd_pr__nfet_01v8[id]
 set centerv = "$&center"
+set firstpass = 1
 repeat 2
   run
   let vxr = v(mon) - v(xapc.r)
-  let mirror = @m.xapc.xcore.xmirror.xm2_01.xmu.msky130_fd_pr__nfet_01v8[id]
-  meas tran mirrorfinal avg mirror from=$&final1 to=$&final2
-  let deviation = abs(mirror - mirrorfinal) / mirrorfinal
-  meas tran settled when deviation=0.02 cross=last
-  let settlens = (settled - wake1) * 1e9
-  echo "settle_ns = $&settlens"
+  if $firstpass
+    let mirror = @m.xapc.xcore.xmirror.xm2_01.xmu.msky130_fd_pr__nfet_01v8[id]
+    meas tran mirrorfinal avg mirror from=$&final1 to=$&final2
+    let deviation = abs(mirror - mirrorfinal) / mirrorfinal
+    meas tran settled when deviation=0.02 cross=last from=$&wake1 to=$&final2
+    let settlens = (settled - wake1) * 1e9
+    echo "settle_ns = $&settlens"
+    set firstpass = 0
+  end
   meas tran ilaser avg i(v.xlaser.vsense) from=$&tread to=$&tread2
   meas tran irefpin avg i(virefsense) from=$&tread to=$&tread2
   meas tran diffhigh find vxr at=$&strobe1

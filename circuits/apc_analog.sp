@@ -6,8 +6,8 @@
 .include apc_databuf.sp
 .subckt apc_analog vdda vssa iref mon data iout ioutb code5 code4 code3 code2 code1 code0 strobe rst_int smp pwr_dn dec
 xdatabuf data d db vdda vssa apc_databuf
-xbias iref ncas vcb vcl vkeep pwr_dn vdda vssa apc_bias
-xcore mon r iref d db rst_int smp ncas vcb vcl vkeep vdda vssa apc_core
+xbias iref ncas vcb vcl vcu vkeep pwr_dn vdda vssa apc_bias
+xcore mon r iref d db rst_int smp ncas vcb vcl vcu vkeep vdda vssa apc_core
 xlatch mon r strobe dec vdda vssa apc_latch
 xdac code5 code4 code3 code2 code1 code0 d db iout ioutb iref ncas vdda vssa apc_dac
 Cwd d vssa 40f $ wire estimate: driver to S1, the compensation switch and the DAC pair

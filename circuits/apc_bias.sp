@@ -1,5 +1,5 @@
 * Bias and power-down
-.subckt apc_bias iref ncas vcb vcl vkeep pwr_dn vdda vssa
+.subckt apc_bias iref ncas vcb vcl vcu vkeep pwr_dn vdda vssa
 * Power-down complement
 XMIP pdb pwr_dn vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMIN pdb pwr_dn vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
@@ -31,4 +31,8 @@ XMPL vcl p0 vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.6 ps
 XMLD vcl vcl vlow vssa sky130_fd_pr__nfet_01v8_lvt W=1.33 L=0.35 ad=0.39 as=0.39 pd=3.3 ps=3.3 $ replica of the clamp at 1/30
 XMLO vlow vlow vssa vssa sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ sets the clamp level one Vdsat and the switch drop above the mirror compliance
 XMPDL vcl pwr_dn vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* Upper clamp gate: PMOS replica diode one Vsg below vdda
+XMUC3 vcu iref vssa vssa sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 18 uA unit copy
+XMUCD vcu vcu vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ 1/60 of the clamp: the clamp reaches 1.08 mA only with X at vdda
+XMPDU vcu pdb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ turns the clamp off in power-down
 .ends

@@ -1,5 +1,5 @@
 * Integrating node
-.subckt apc_node x y r rst_int smp vcl vkeep vdda vssa
+.subckt apc_node x y r rst_int smp vcl vcu vkeep vdda vssa
 * Control complements
 XMI1P rstb rst_int vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ drives the reset PMOS gate
 XMI1N rstb rst_int vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
@@ -16,6 +16,6 @@ XCR r vssa sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF, so latch kickback moves 
 XMKN y vdda vkeep vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ about 100 kohm, so it barely loads Y in operation
 * Lower clamp: LVT diode-like follower from the replica bias
 XMCL vdda vcl x vssa sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ carries 540 uA at the replica's level
-* Upper clamp: PMOS from X to ground above V_R plus one threshold
-XMCU vssa vkeep x vdda sky130_fd_pr__pfet_01v8 W=20 L=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ standard Vt, so it stays off across the working range
+* Upper clamp: PMOS from X to ground, referred to vdda
+XMCU vssa vcu x x sky130_fd_pr__pfet_01v8 W=120 L=0.35 nf=4 ad=34.8 as=34.8 pd=241 ps=241 $ 60 times the bias block's replica diode, so it sinks 1.08 mA only once X reaches vdda and stays far below threshold in the working range; n-well on X
 .ends

@@ -26,7 +26,7 @@ Vreset resetn 0 pwl(0 0 10n 0 {10n+edge} {vdd})
 
 * Burst window and data
 Vburst burstideal 0 pwl(0 0 {release0-2n} 0 {release0-2n+edge} {vdd} {end0+2n} {vdd} {end0+2n+edge} 0 {release0-2n+tburst} 0) r={release0-2n}
-Vwindow window 0 pwl(0 0 {start0-edge} 0 {start0} 1 {end0} 1 {end0+edge} 0 {start0-edge+tburst} 0) r={start0-edge}
+Vwindow window 0 pwl(0 0 {start0-2*edge} 0 {start0-edge} 1 {end0+edge} 1 {end0+2*edge} 0 {start0-2*edge+tburst} 0) r={start0-2*edge}
 Vpattern pattern 0 pwl(0 {low} {start0} {low} {start0+edge} {vdd} {start0+high} {vdd} {start0+high+edge} {low} {start0+period} {low}) r={start0}
 Bdata dataideal 0 v={v(pattern)*v(window)}
 Xdatadrive dataideal datain vddd vssa digital_driver

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it,
+and a second review of the plan added four cases (C1 to C4). Each row gives
+the failing case, its severity, the fix and the test or run that covers it,
+with that run's result now. Results are from schematic simulation; the run
+named is a ``signoff sim`` or ``signoff run`` of ``signoff/apc.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - R1
+     - At 1.62 V, slow and cold, the standard thresholds leave no level at
+       which both halves of S1 conduct; LVT devices with body effect leave a
+       0.2 V window, and one fixed sizing leaves 4 to 5 fC per edge at the
+       extreme corners.
+     - Blocks decision_error
+     - S1, reset and sample switches in LVT devices. The rest level comes from
+       a divider of an LVT NMOS and an LVT PMOS diode that tracks the switch's
+       balance point, and S1's PMOS has its n-well on X so that body effect
+       does not shut it.
+     - ``core_dc`` at every corner (both overdrives at V_R); ``decision`` at
+       every corner
+     - RESULT_R1
+   * - R2
+     - A MOS diode and a DB-gated device from 1.62 V cannot carry 540 uA and
+       hold A at slow and cold; A sags in each zero and charge is shared at
+       turn-on.
+     - Blocks decision_error
+     - The compensation path is the mirror image of S1 (a DB-gated switch from
+       Y to A) fed by a wide LVT follower whose gate is set by a replica MOS
+       diode, body on source. A is held at one level whichever switch
+       conducts.
+     - ``core_dc`` (hold error of A at every corner)
+     - RESULT_R2
+   * - R3
+     - ``loop_corners`` scored at a tie: a transistor loop dithering 30 and 31
+       and a model dithering 29 and 30 are 2 LSB apart while both are right.
+     - Wrong figure
+     - The score is the distance from each code of bursts 6 to 8 to the
+       nearest code that the model takes in bursts 5 to 8.
+     - ``tests/test_loop.py`` (scoring on known sequences, both orders)
+     - Passes; the ``loop`` bench itself waits for the model
+   * - R4
+     - Nothing resets X or samples R after power-down release or reset, and X
+       drifts while the biases are off.
+     - Blocks wakeup_decision
+     - ``rst_int`` and ``smp`` are high in power-down, in reset and whenever
+       no burst runs; a keeper parks X and R; the release waits five parked
+       cycles after a synchronised ``pwr_dn`` release.
+     - ``logic`` bench (``pwr_dn`` at gap cycles 1, 4 and 7 and mid-burst);
+       ``wakeup`` at every corner
+     - RESULT_R4
+   * - R5
+     - With ``iref`` released in power-down the bench's 540 uA source has
+       nowhere to go.
+     - Wrong figure
+     - The bench's reference is switched off by ``pwr_dn``; the macro pulls
+       ``iref`` to vssa.
+     - ``powerdown`` prints ``iref_pin_mv`` beside ``idd_ua``
+     - RESULT_R5
+   * - R6
+     - Nothing limits X upward at code 63, so X passes vdda.
+     - Breaks the voltage rule
+     - An upper clamp, a PMOS from X to vssa whose gate is one replica Vsg
+       below vdda, sinks the excess once X nears vdda.
+     - ``overload`` (codes 63 and 0, all ones, 500 Mb/s)
+     - RESULT_R6
+   * - R7
+     - At 500 Mb/s and zero density 0 the gain is 12.2 mV/uA, so a wide
+       straddle drives X into a clamp and biases the interpolation.
+     - Wrong figure
+     - The straddle is the code-30 current plus and minus 6 uA, moved onto the
+       point when it falls outside; the working range is V_R +/- 250 mV.
+     - ``decision`` prints ``x_swing_mv`` (row ``decision_x_swing``);
+       ``core_dc`` reads the clamps across the range
+     - RESULT_R7
+   * - R8
+     - An LVT clamp tied to vdda cannot carry 540 uA before the mirror's
+       compliance and leak under 0.12 uA at rest.
+     - Blocks decision_error
+     - The clamp's gate comes from a replica of the clamp on a level set above
+       the mirror's compliance; its drain is on vdda.
+     - ``core_dc`` (clamp current at rest and at V_R - 250 mV)
+     - RESULT_R8
+   * - R9
+     - The data driver was budgeted at 400 uA, but the gate loads need 0.6 to
+       0.9 mA at 1 Gb/s.
+     - Minor
+     - S1 sized first; one driver pair drives S1, the compensation switch and
+       the DAC pair.
+     - ``supply`` at typical
+     - RESULT_R9
+   * - C1
+     - Reset ended 32 ns after each burst, so X and R floated through long
+       gaps and the decision point drifted with leakage.
+     - Blocks decision_error in service
+     - The counter holds ``rst_int`` and ``smp`` high whenever no burst runs
+       and releases the node on ``burst_en``, two cycles before the first bit.
+     - ``logic`` bench (long idle gaps, too-short gaps)
+     - RESULT_C1
+   * - C2
+     - S1 conducts for a shorter time than the DAC pulse at slow and cold,
+       which alone exceeds the limit.
+     - Blocks decision_error
+     - S1 and the compensation switch form a pair that hands the mirror's
+       current over at the crossing of D and DB, and the DAC pair is driven by
+       the same D and DB nodes, so both hand over at one instant. The driver
+       makes D and DB cross high, so that neither common node dips.
+     - ``decision`` at every corner
+     - RESULT_C2
+   * - C3
+     - The decision figure is read from the node voltage at the strobe, so
+       latch kickback and offset escape it.
+     - Wrong figure
+     - Not yet fixed: ``decision`` still interpolates to X = R. It prints the
+       latch's decision for both runs beside the figure.
+     - Pending row ``apc:decision_to_trip_point``
+     - Open
+   * - C4
+     - Rows that must hold after extraction sit in a configuration that
+       judges schematics.
+     - Wrong figure
+     - Not yet built: the core is not drawn. Every row's figure is marked as
+       from the schematic.
+     - Pending rows ``apc:layout_apc_core`` and ``apc:analog_configuration``
+     - Open
