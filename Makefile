@@ -5,7 +5,7 @@ CORNER ?= tt
 RATE ?= 1e9
 ZD ?= 0.5
 
-.PHONY: all rtl check signoff test loop clean
+.PHONY: all rtl check signoff test loop compensation clean
 
 all: rtl
 
@@ -33,3 +33,7 @@ loop: rtl
 
 clean:
 	rm -rf build
+
+# Decision point with and without the compensation network
+compensation:
+	bash scripts/compensation.sh $(CORNER)

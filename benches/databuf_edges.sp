@@ -1,4 +1,4 @@
-* Data driver edges, skew and supply current
+* Data driver edges, crossing and supply current
 .include circuits/apc_databuf.sp
 
 .param vr=0.9 sign=1 switch_drop=0.05
@@ -22,97 +22,84 @@ Adac [pattern_digital] [pattern_drive] to_analog
 Xdriver pattern_drive vssa vssa vdda vdda data sky130_fd_sc_hd__inv_2
 
 * driver under test on its own supply
-Xbuf data d db dd ddb buf_supply vssa apc_databuf
+Xbuf data d db buf_supply vssa apc_databuf
 
-* S1 and the compensation device, with X held across S1 by a small drop
+* S1 from X and the compensation switch from Y into A
+* A is held at V_R and X and Y sit one small drop away, so each switch's current
+* follows its conductance and S1's share of the two is the handover.
 Vx x 0 {vr+sign*switch_drop}
+Vy y 0 {vr+sign*switch_drop}
 Va a 0 {vr}
-Vdiode diode 0 {vr+0.4}
 XS1n x d a vssa sky130_fd_pr__nfet_01v8_lvt W=20 L=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XS1p x db a vdda sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XScomp diode db a vssa sky130_fd_pr__nfet_01v8_lvt W=20 L=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XScompn y db a vssa sky130_fd_pr__nfet_01v8_lvt W=20 L=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XScompp y d a vdda sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * DAC data pair with its tail current and output nodes
 Idac dac_source 0 540u
 Viout iout 0 0.45
 Vioutb ioutb 0 0.45
-XDACp iout dd dac_source vssa sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XDACn ioutb ddb dac_source vssa sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDACp iout d dac_source vssa sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDACn ioutb db dac_source vssa sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * levels for the measures
 Vhalf half 0 {vdd/2}
 Vlow low 0 {0.1*vdd}
 Vhigh high 0 {0.9*vdd}
-Vthn threshold_n 0 {vr+0.45}
-Vthp threshold_p 0 {vr-0.45}
 
 .control
-save v(d) v(db) v(dd) v(ddb) v(half) v(low) v(high) v(threshold_n) v(threshold_p) i(Vx) i(Vbuf)
-let skew_d = 0
-let skew_dac = 0
+save v(data) v(d) v(db) v(half) v(low) v(high) i(Vx) i(Vy) i(Viout) i(Vbuf)
+let cross_low = 1e6
+let skew = 0
 let rise_worst = 0
 let fall_worst = 0
 let edge_fastest = 1e6
-let dd_high = 0
-let s1_window = 0
 let window_start = 0
 let window_end = 0
 let idd = 0
 let idle_worst = 0
-let plateau_start = 0
-let plateau_end = 0
-let charge_plus = 0
-let current_plus = 0
-let s1_time = 0
+let s1_plus = 0
+let comp_plus = 0
+let dac_time = 0
 let pulse_error = 0
-let threshold_error = 0
 
-* first run: edges, skew, supply and idle current, S1 charge with X above A
+* first run: crossings, edges, supply and idle current, switch currents with X above A
 alterparam sign = 1
 reset
 tran 1p 102n 0 5p
 let h = v(half)[0]
 let lo = v(low)[0]
 let hi = v(high)[0]
-let thn = v(threshold_n)[0]
-let thp = v(threshold_p)[0]
 let d_minus_db = v(d) - v(db)
-let dd_minus_ddb = v(dd) - v(ddb)
 
-* skew on edges 3 to 10 of each direction
+* crossing level and crossing delay on data edges 3 to 10
+* The data pin follows the kit inverter, so a rising data edge makes d rise.
 let k = 3
 while k le 10
-  meas tran t_d when v(d)=$&h rise=$&k
-  meas tran t_db when v(db)=$&h fall=$&k
-  let s = (t_d - t_db) * 1e12
-  if abs(s) gt abs(skew_d)
-    let skew_d = s
+  meas tran data_up when v(data)=$&h rise=$&k
+  meas tran data_down when v(data)=$&h fall=$&k
+  meas tran cross_up when d_minus_db=0 rise=$&k
+  meas tran cross_down when d_minus_db=0 fall=$&k
+  meas tran level_up find v(d) at=$&cross_up
+  meas tran level_down find v(d) at=$&cross_down
+  let level = level_up
+  if level_down lt level
+    let level = level_down
   end
-  meas tran t_d when v(d)=$&h fall=$&k
-  meas tran t_db when v(db)=$&h rise=$&k
-  let s = (t_d - t_db) * 1e12
-  if abs(s) gt abs(skew_d)
-    let skew_d = s
+  if (level - h) * 1000 lt cross_low
+    let cross_low = (level - h) * 1000
   end
-  meas tran c_s1 when d_minus_db=0 rise=$&k
-  meas tran c_dac when dd_minus_ddb=0 rise=$&k
-  let s = (c_dac - c_s1) * 1e12
-  if abs(s) gt abs(skew_dac)
-    let skew_dac = s
-  end
-  meas tran c_s1 when d_minus_db=0 fall=$&k
-  meas tran c_dac when dd_minus_ddb=0 fall=$&k
-  let s = (c_dac - c_s1) * 1e12
-  if abs(s) gt abs(skew_dac)
-    let skew_dac = s
+  let s = ((cross_up - data_up) - (cross_down - data_down)) * 1e12
+  if abs(s) gt abs(skew)
+    let skew = s
   end
   let k = k + 1
 end
-echo "skew_d_ps = $&skew_d"
-echo "skew_dac_ps = $&skew_dac"
+echo "cross_mv = $&cross_low"
+echo "skew_d_ps = $&skew"
 
-* 10-90 edges of every output
-foreach node d db dd ddb
+* 10-90 edges of both outputs
+foreach node d db
   let k = 3
   while k le 10
     meas tran edge trig v($node) val=$&lo rise=$&k targ v($node) val=$&hi rise=$&k
@@ -138,45 +125,24 @@ echo "rise_ps = $&rise_worst"
 echo "fall_ps = $&fall_worst"
 echo "edge_min_ps = $&edge_fastest"
 
-* pulses 4 to 8: dd high time at mid-swing, S1 window at its gate thresholds
-let j = 4
-while j le 8
-  meas tran dd_on when v(dd)=$&h rise=$&j
-  meas tran dd_off when v(dd)=$&h fall=$&j
-  let dd_high = dd_high + (dd_off - dd_on) / 5
-  meas tran n_on when v(d)=$&thn rise=$&j
-  meas tran p_on when v(db)=$&thp fall=$&j
-  meas tran n_off when v(d)=$&thn fall=$&j
-  meas tran p_off when v(db)=$&thp rise=$&j
-  let s1_on = n_on
-  if p_on lt s1_on
-    let s1_on = p_on
-  end
-  let s1_off = n_off
-  if p_off gt s1_off
-    let s1_off = p_off
-  end
-  let s1_window = s1_window + (s1_off - s1_on) / 5
-  let j = j + 1
-end
-
-* whole periods from the middle of the zero before pulse 4 to the one after pulse 8
-meas tran dd_before when v(dd)=$&h fall=3
-meas tran dd_first when v(dd)=$&h rise=4
-meas tran dd_last when v(dd)=$&h fall=8
-meas tran dd_after when v(dd)=$&h rise=9
-let window_start = (dd_before + dd_first) / 2
-let window_end = (dd_last + dd_after) / 2
-meas tran dd_first_off when v(dd)=$&h fall=4
-let plateau_start = (dd_first + dd_first_off) / 2 - 0.2e-9
-let plateau_end = plateau_start + 0.4e-9
+* five whole periods, from the middle of the zero before pulse 4 to the one after pulse 8
+meas tran cross_before when d_minus_db=0 fall=3
+meas tran cross_first when d_minus_db=0 rise=4
+meas tran cross_last when d_minus_db=0 fall=8
+meas tran cross_after when d_minus_db=0 rise=9
+let window_start = (cross_before + cross_first) / 2
+let window_end = (cross_last + cross_after) / 2
 meas tran supply avg i(Vbuf) from=$&window_start to=$&window_end
 let idd = -supply * 1e6
 echo "idd_ua = $&idd"
-meas tran charge integ i(Vx) from=$&window_start to=$&window_end
-meas tran on_current avg i(Vx) from=$&plateau_start to=$&plateau_end
-let charge_plus = charge
-let current_plus = on_current
+
+* charges through S1, the compensation switch and the DAC's iout side
+meas tran s1_charge integ i(Vx) from=$&window_start to=$&window_end
+meas tran comp_charge integ i(Vy) from=$&window_start to=$&window_end
+meas tran iout_charge integ i(Viout) from=$&window_start to=$&window_end
+let s1_plus = s1_charge
+let comp_plus = comp_charge
+let dac_time = -iout_charge / 540e-6 / 5
 
 * idle current with data held low, then high
 meas tran idle_low avg i(Vbuf) from=42n to=62n
@@ -189,19 +155,22 @@ let idle_na = idle_worst * 1e9
 echo "idle_na = $&idle_na"
 destroy all
 
-* second run: S1 charge with X below A, which cancels the gate feedthrough
+* second run: X and Y below A, which cancels the gate feedthrough in the charges
 alterparam sign = -1
 reset
 tran 1p 25n 0 5p
-meas tran charge integ i(Vx) from=$&window_start to=$&window_end
-meas tran on_current avg i(Vx) from=$&plateau_start to=$&plateau_end
-let s1_time = (charge_plus - charge) / (current_plus - on_current) / 5
-let pulse_error = (s1_time - dd_high) * 1e12
-let threshold_error = (s1_window - dd_high) * 1e12
-let dd_high_ps = dd_high * 1e12
+meas tran s1_charge integ i(Vx) from=$&window_start to=$&window_end
+meas tran comp_charge integ i(Vy) from=$&window_start to=$&window_end
+let s1_net = s1_plus - s1_charge
+let comp_net = comp_plus - comp_charge
+
+* S1's share of the pair's conduction against the DAC's share to iout
+let period = (window_end - window_start) / 5
+let s1_time = s1_net / (s1_net + comp_net) * period
+let pulse_error = (s1_time - dac_time) * 1e12
 let s1_time_ps = s1_time * 1e12
-echo "dd high $&dd_high_ps ps, S1 charge time $&s1_time_ps ps"
+let dac_time_ps = dac_time * 1e12
+echo "S1 share $&s1_time_ps ps, DAC share $&dac_time_ps ps a pulse"
 echo "pulse_error_ps = $&pulse_error"
-echo "threshold_error_ps = $&threshold_error"
 .endc
 .end
