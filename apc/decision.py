@@ -1,6 +1,5 @@
 """Decision point from two straddling bursts."""
 
-import os
 import sys
 
 from . import results
@@ -37,12 +36,8 @@ def figures(found):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
-    if not folder:
-        sys.exit("decision: give the run folder (SIGNOFF_DIR)")
-    print(f"decision: reading {folder}/run.log", file=sys.stderr)
     try:
-        values = figures(results.read_log(folder))
+        values = figures(results.read_log(results.run_folder("decision")))
     except (results.MissingFigure, ValueError) as error:
         sys.exit(f"decision: {error}")
     for name, value in values.items():

@@ -1,7 +1,9 @@
 """Figures printed by ngspice decks."""
 
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -33,6 +35,15 @@ def last(found, name):
     if not math.isfinite(value):
         raise MissingFigure(f"{name} = {values[-1]} is not finite")
     return value
+
+
+def run_folder(program):
+    """The run folder that a post script reads: SIGNOFF_DIR, or the first argument."""
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
+    if not folder:
+        sys.exit(f"{program}: give the run folder (SIGNOFF_DIR)")
+    print(f"{program}: reading {folder}/run.log", file=sys.stderr)
+    return folder
 
 
 def read_log(folder, name="run.log"):

@@ -50,6 +50,54 @@ Lower clamp inside the working range
    leaks more than the plan's 0.12 uA at the bottom of the range at typical
    and ss_cold; that row is on the pending list.
 
+Reference sample lagging X at ss_cold
+   The first full sign-off run found no decision point at ss_cold, 1 Gb/s,
+   zero density 0.75: X - R fell as the monitor current rose. R sat 21 mV
+   above X when the sample switch opened, because the W = 2 um sample switch
+   gave R (2 pF) a time constant of about 24 ns at ss_cold, so R still carried
+   the previous burst. The sample switch is now W = 8 um (NMOS) and 16 um
+   (PMOS); the same case then decided at -11.2 uA (``signoff sim ... decision
+   --corner ss_cold --at rate=1e9 --at zd=0.75``).
+
+Upper clamp that did not clamp
+   At code 63 X rose to 2.3 V at every corner (``overload``). The clamp's gate
+   first sat on the keeper's high-impedance divider, which X pulled up through
+   the clamp's own gate capacitance. On Y it fared no better: once X and A pass
+   D's high level by a threshold, the compensation switch's PMOS conducts and
+   drags Y up with them. On the rest divider the clamp acted, but one standard
+   threshold above V_R is 2.2 V at typical. The clamp is now referred to vdda:
+   its gate is one Vsg of a 1/60 replica PMOS diode below vdda, so it sinks the
+   excess as X nears vdda, with X at most 1.94 V at ff_hot and 6 mV under vdda
+   at ss_cold.
+
+Wake-up decision
+   The first burst after power-down release decides 94 uA low at typical
+   (``wakeup``). Its bias nodes are still moving when R is sampled 28 ns after
+   release: the follower's gate charges through its 18 uA replica branch, and
+   the follower's source Y and the cascode bias settle 25 to 30 ns after
+   release. Parking the follower's gate at vdda in power-down was tried: it
+   opened a 63 uA path through the replica diode and the rest divider in
+   power-down, and with that path cut the first decision was still 85 uA low,
+   because the gate then undershot. The change was taken back, and the row is
+   on the pending list.
+
+Latch
+-----
+
+Latch hysteresis
+   A NAND SR latch loaded the StrongARM outputs with a capacitance that
+   depended on the stored state, which moved the trip point by about 13 mV.
+   Inverter buffers now feed a NOR SR latch.
+
+Kickback offset
+   The input pair drew equal charge from X (10.5 pF) and R (2 pF), which gave
+   a -1.8 mV trip point. Half-size LVT dummies on strobe hand the charge back;
+   the trip point is now 0.23 to 0.27 mV at every corner (``latch_trip``).
+
+Latch leakage
+   Regular-threshold PMOS devices in the buffers and the SR latch leaked
+   200 nA at ff_hot. HVT devices cut it to 3 nA.
+
 Mirror and DAC
 --------------
 

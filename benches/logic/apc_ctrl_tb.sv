@@ -371,16 +371,16 @@ module apc_ctrl_tb;
 
         // Release after power-down obeys the rest time
         $display("power-down: release waits for the rest time");
-        for (int lead = 0; lead < 10; lead++) begin
+        for (int wait_cycles = 0; wait_cycles < 10; wait_cycles++) begin
             power_down_pulse(8);
             @(negedge clk);
-            idle(lead);
+            idle(wait_cycles);
             release_delay = -1;
             burst(8);
             idle(MINIMUM_GAP);
-            if (release_delay != ((lead < MINIMUM_GAP) ? MINIMUM_GAP - lead : 0))
+            if (release_delay != ((wait_cycles < MINIMUM_GAP) ? MINIMUM_GAP - wait_cycles : 0))
                 fail($sformatf("release %0d edges after burst_en, %0d cycles after power-down",
-                               release_delay, lead));
+                               release_delay, wait_cycles));
         end
         $display("power-down: failures %0d", failures);
 

@@ -52,11 +52,54 @@ The decision is made on one integrating node. The monitor photodiode's own 10 pF
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the sign-off run of commit 88b1142 (`signoff run signoff/apc.toml`, in CI's clean clone). Every figure is from schematic simulation, with junction areas and estimated wire loads; no block is drawn yet. A row marked pending is on `signoff/pending` with its reason.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Decision-point error, 500 Mb/s and 1 Gb/s, zero density 0 to 0.75 | within 15 uA | -11.5 uA (range -11.5 to +0.4) | ff_hot, 1 Gb/s, zero density 0.75 | met |
+| Decision-point mismatch, sigma of 30 samples | 13.3 uA (40 uA at 3 sigma) | 3.4 uA (2.6 uA at tt) | ss_cold | met |
+| Decision-point mismatch goal, sigma | 8.3 uA (25 uA at 3 sigma) | 3.4 uA | ss_cold | met (stretch) |
+| Whole loop at typical, 64-bit bursts, from code 26 | 1 LSB from code 30 | 1 LSB | all six cases | met |
+| Whole loop at every corner against the model | 1 LSB | not measured | | pending: no model yet |
+| Wake-up, release to mirror current within 2 % | 25 ns | 33.1 ns (24.8 ns at tt) | ss_cold | pending |
+| Decision of the first burst after release | within 15 uA | -211 uA (-94 uA at tt) | ss_cold | pending |
+| Active supply current, 1 Gb/s, zero density 0.5 | 1500 uA | 833 uA | tt | met |
+| Power-down current, 1.98 V, 85 C | 5 uA | 0.64 uA (iref pin at 0.7 uV) | ff_hot | met |
+| Model against transistors | within 5 uA | not measured | | pending: no model yet |
+| Counter bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | met |
+| Counter flow: violations, setup and hold slack with 5 % derate | 0, >= 0, >= 0 | 0, 0.081 ns, 0.137 ns | slow and fast | met |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| S1 overdrives at V_R (NMOS, PMOS) | > 0 | 186 mV, 114 mV | ss_cold | met |
+| Mirror saturation margin, S1 closed and open | 100 mV | 121 mV | ss_cold | met |
+| Hold error of A with S1 open | within 8 mV | 0.52 mV | ff_hot | met |
+| Lower clamp current at rest | 0.12 uA | 1.47 uA | ss_cold | pending |
+| Lower clamp current at V_R - 250 mV | 0.12 uA | 720 uA | ss_cold | pending |
+| Upper clamp current at V_R + 250 mV | 0.12 uA | 0.58 uA | sf | pending |
+| Mirror margin with the lower clamp carrying the reference | >= 0 | -2.1 mV | ff_hot | pending |
+| Swing of X in the decision cases | 250 mV | 82 mV | ff_hot, 500 Mb/s, zero density 0 | met |
+| Overload at code 63: vdda minus highest X | >= 0 | 6 mV | ss_cold | met |
+| Overload at code 0: lowest X, mirror margin | >= 0 | 499 mV, -2.5 mV | ff_hot | mirror margin pending |
+| Latch trip point, delay at 1 mV | within 1 mV, 2 ns | 0.27 mV, 0.77 ns | sf, ss_cold | met |
+| Driver crossing above mid-supply, S1 against DAC pulse | >= 100 mV, within 5 ps | 298 mV, -3.1 ps | ss_cold | met |
+
+At typical the rest level V_R is 963 mV (838 mV at ss_cold, 1061 mV at ff_hot), and the whole loop from code 26 reads 27, 28, 29, 30, 29, 30, 29, 30 at 1 Gb/s and zero density 0.5 (`loop64`, typical).
 
 ## The compensation network
 
-COMPENSATION_TEXT
+S1 and the compensation switch form a pair on the switch node A. During ones S1 carries the mirror's current from X; during zeros and gaps the compensation switch, the mirror image of S1 driven by DB and D, carries it from Y, where a wide LVT follower holds the rest level. The follower's gate comes from a replica MOS diode at the same current density, and a bleed of one tenth of the reference keeps the follower conducting through ones. A therefore sits at one level whichever switch conducts, and one driver pair (D, DB) drives S1, the compensation switch and the DAC's data pair, so that S1 hands the mirror's current over at the same instant as the DAC steers the laser current. D and DB cross high, so that neither pair's common node dips.
+
+`make compensation` runs the decision bench at typical, 1 Gb/s and zero density 0.5 on the design and on a copy with the compensation switch taken out (the patch `tests/variants/no_compensation.patch`; the follower stays, since the burst reset takes the rest level from it). Run on the schematic of commit 88b1142:
+
+| Design | Decision-point error |
+|---|---|
+| With the compensation network | -2.47 uA |
+| Without it | no decision point: X sits on the lower clamp, 387 to 405 mV below R at the strobe, in all four straddling runs from -548 uA to +6 uA, and the latch decides low in each |
+
+Without the network, A falls in every zero, the mirror draws the charge back from X at each one, and X is pulled onto the lower clamp within the burst.
 
 ## Using it
 
