@@ -101,6 +101,16 @@ S1 and the compensation switch form a pair on the switch node A. During ones S1 
 
 Without the network, A falls in every zero, the mirror draws the charge back from X at each one, and X is pulled onto the lower clamp within the burst.
 
+## Departures from the architecture
+
+These are the points where the design differs from the document "APC macro architecture".
+
+- The compensation path is the mirror image of S1 (a switch driven by DB on its NMOS and D on its PMOS, from Y to A), fed by a wide LVT follower whose body sits on its source in an isolated p-well. That document (section Voltage plan) leaves the path's form open; a MOS diode in series from vdda has no headroom at 1.62 V, slow and cold. The MOS diode of the technique is the follower's replica, which sets the follower's gate.
+- An upper clamp, a PMOS whose gate is one replica Vsg below vdda, holds X under vdda at code 63. It goes beyond the specification's single clamp diode.
+- The lower clamp's gate comes from a replica bias and its drain is on vdda. It still leaks more than the 0.12 uA of that document's section Voltage plan at the bottom of the working range (pending).
+- The counter parks the node (`rst_int` and `smp` high) whenever no burst runs and releases it when `burst_en` rises; the first data bit follows 8 ns after the release edge. The document released the node a fixed time after each burst, which let it float through long gaps.
+- One driver pair (D, DB) drives S1, the compensation switch and the DAC's data pair, so `apc_databuf` has no separate DAC outputs.
+
 ## Using it
 
 You need the tools of this machine's image: ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, Yosys, OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 kit in `$PDK_ROOT`, Python 3.11 with pytest, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification at every corner; only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
