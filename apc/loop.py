@@ -58,11 +58,10 @@ def error_against_model(codes, model_codes, bursts=(6, 8), model_bursts=(5, 8)):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
+    folder = results.run_folder("loop")
     supply = float(os.environ.get("SIGNOFF_VDD") or (sys.argv[2] if len(sys.argv) > 2 else 0))
-    if not folder or supply <= 0:
-        sys.exit("loop: give the run folder and the supply (SIGNOFF_DIR, SIGNOFF_VDD)")
-    print(f"loop: reading {folder}/run.log", file=sys.stderr)
+    if supply <= 0:
+        sys.exit("loop: give the supply (SIGNOFF_VDD)")
     try:
         codes = burst_codes(results.read_log(folder), supply)
         score = error_against_balance(codes)
