@@ -45,8 +45,8 @@ reset
 op
 let overdriven = (v(d) - v(xcore.a) - @m.xcore.xswitch.xmsn.msky130_fd_pr__nfet_01v8_lvt[vth]) * 1e3
 let overdrivep = (v(xcore.a) - v(db) - abs(@m.xcore.xswitch.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth])) * 1e3
-let marginm2 = (v(xcore.xmirror.xm2_01.mid) - @m.xcore.xmirror.xm2_01.xmu.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let marginm2c = (v(xcore.a) - v(xcore.xmirror.xm2_01.mid) - @m.xcore.xmirror.xm2_01.xmc.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let marginm2 = (v(xcore.xmirror.m2mid) - @m.xcore.xmirror.xm2u.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let marginm2c = (v(xcore.a) - v(xcore.xmirror.m2mid) - @m.xcore.xmirror.xm2c.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
 let aclosed = v(xcore.a)
 set aclosedv = "$&aclosed"
 echo "overdrive_n_mv = $&overdriven"
@@ -63,8 +63,8 @@ reset
 op
 let hold = (v(xcore.a) - $aclosedv) * 1e3
 echo "hold_error_mv = $&hold"
-let marginm2 = (v(xcore.xmirror.xm2_01.mid) - @m.xcore.xmirror.xm2_01.xmu.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let marginm2c = (v(xcore.a) - v(xcore.xmirror.xm2_01.mid) - @m.xcore.xmirror.xm2_01.xmc.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let marginm2 = (v(xcore.xmirror.m2mid) - @m.xcore.xmirror.xm2u.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let marginm2c = (v(xcore.a) - v(xcore.xmirror.m2mid) - @m.xcore.xmirror.xm2c.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
 let margin = marginm2c
 if marginm2 lt marginm2c
   let margin = marginm2
@@ -96,8 +96,8 @@ alterparam forced=0
 alterparam dataon=1
 reset
 op
-let marginm2 = (v(xcore.xmirror.xm2_01.mid) - @m.xcore.xmirror.xm2_01.xmu.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let marginm2c = (v(xcore.a) - v(xcore.xmirror.xm2_01.mid) - @m.xcore.xmirror.xm2_01.xmc.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let marginm2 = (v(xcore.xmirror.m2mid) - @m.xcore.xmirror.xm2u.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let marginm2c = (v(xcore.a) - v(xcore.xmirror.m2mid) - @m.xcore.xmirror.xm2c.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
 let margin = marginm2c
 if marginm2 lt marginm2c
   let margin = marginm2

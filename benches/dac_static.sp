@@ -44,7 +44,7 @@ Vsense_outb outb_level ioutb 0
 Xdac code5 code4 code3 code2 code1 code0 dd ddb iout ioutb iref ncas dac_vdda vssa apc_dac
 
 .control
-save i(vsense_out) i(vsense_outb) i(va) i(vdac_supply) v(iref) v(ncas) v(xmirror.xm1_01.mid) v(xdac.s5_0) v(xdac.c5) v(xdac.c0) v(xdac.sum)
+save i(vsense_out) i(vsense_outb) i(va) i(vdac_supply) v(iref) v(ncas) v(xmirror.m1mid) v(xdac.s5) v(xdac.c5) v(xdac.c0) v(xdac.sum)
 
 * Sweep every code
 echo "dac_static: sweeping codes 0 to 63"
@@ -79,8 +79,8 @@ let total_spread_pct = (vecmax(itotal) / vecmin(itotal) - 1) * 100
 let dac_vdda_worst_ua = vecmax(abs(i(vdac_supply))) * 1e6
 let iref_v = v(iref)[30]
 let ncas_v = v(ncas)[30]
-let mirror_drain_v = v(xmirror.xm1_01.mid)[30]
-let unit_drain_v = v(xdac.s5_0)[30]
+let mirror_drain_v = v(xmirror.m1mid)[30]
+let unit_drain_v = v(xdac.s5)[30]
 echo "iout_code30_ua = $&iout_code30_ua"
 echo "mirror_ua = $&mirror_ua"
 echo "ratio_error_pct = $&ratio_error_pct"
@@ -104,7 +104,7 @@ alter vout_level dc = 0.9
 op
 let iout_code63_at_0v9_ua = i(vsense_out) * 1e6
 let compliance_loss_pct = (1 - iout_code63_at_0v9_ua / $full_scale) * 100
-let bit5_cascode_vds = v(xdac.c5) - v(xdac.s5_0)
+let bit5_cascode_vds = v(xdac.c5) - v(xdac.s5)
 let sum_at_0v9_v = v(xdac.sum)
 let bit5_switch_mv = (v(xdac.sum) - v(xdac.c5)) * 1e3
 let bit0_switch_mv = (v(xdac.sum) - v(xdac.c0)) * 1e3

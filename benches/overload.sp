@@ -52,12 +52,12 @@ Xload dec vssa vssa vddd vddd decb sky130_fd_sc_hd__inv_1
 .tran 50p {tstop}
 .control
 set nobreak
-save mon xapc.xcore.a xapc.xcore.xmirror.xm2_01.mid @m.xapc.xcore.xmirror.xm2_01.xmc.msky130_fd_pr__nfet_01v8[vdsat] @m.xapc.xcore.xmirror.xm2_01.xmu.msky130_fd_pr__nfet_01v8[vdsat]
+save mon xapc.xcore.a xapc.xcore.xmirror.m2mid @m.xapc.xcore.xmirror.xm2c.msky130_fd_pr__nfet_01v8[vdsat] @m.xapc.xcore.xmirror.xm2u.msky130_fd_pr__nfet_01v8[vdsat]
 run
 meas tran xhigh max v(mon) from=$&from1 to=$&to1
 meas tran xlow min v(mon) from=$&from2 to=$&to2
-let cascode = v(xapc.xcore.a) - v(xapc.xcore.xmirror.xm2_01.mid) - @m.xapc.xcore.xmirror.xm2_01.xmc.msky130_fd_pr__nfet_01v8[vdsat]
-let bottom = v(xapc.xcore.xmirror.xm2_01.mid) - @m.xapc.xcore.xmirror.xm2_01.xmu.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode = v(xapc.xcore.a) - v(xapc.xcore.xmirror.m2mid) - @m.xapc.xcore.xmirror.xm2c.msky130_fd_pr__nfet_01v8[vdsat]
+let bottom = v(xapc.xcore.xmirror.m2mid) - @m.xapc.xcore.xmirror.xm2u.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran cascodemargin min cascode from=$&from2 to=$&to2
 meas tran bottommargin min bottom from=$&from2 to=$&to2
 let xhighmv = xhigh * 1e3

@@ -75,14 +75,14 @@ Xload dec vssa vssa vddd vddd decb sky130_fd_sc_hd__inv_1
 .tran 50p {tstop}
 .control
 set nobreak
-save mon xapc.r dec gain v.xlaser.vsense#branch virefsense#branch @m.xapc.xcore.xmirror.xm2_01.xmu.msky130_fd_pr__nfet_01v8[id]
+save mon xapc.r dec gain v.xlaser.vsense#branch virefsense#branch @m.xapc.xcore.xmirror.xm2u.msky130_fd_pr__nfet_01v8[id]
 set centerv = "$&center"
 set firstpass = 1
 repeat 2
   run
   let vxr = v(mon) - v(xapc.r)
   if $firstpass
-    let mirror = @m.xapc.xcore.xmirror.xm2_01.xmu.msky130_fd_pr__nfet_01v8[id]
+    let mirror = @m.xapc.xcore.xmirror.xm2u.msky130_fd_pr__nfet_01v8[id]
     meas tran mirrorfinal avg mirror from=$&final1 to=$&final2
     let deviation = abs(mirror - mirrorfinal) / mirrorfinal
     meas tran settled when deviation=0.02 cross=last from=$&wake1 to=$&final2

@@ -1,9 +1,11 @@
 # DAC netlist generator
-def mos(name, d, g, s, b, kind, w, l, note):
-    area = round(w * 0.29, 4)
-    perim = round(2 * (w + 0.29), 4)
-    return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{kind} W={w:g} L={l:g} nf=1 "
-            f"ad={area:g} as={area:g} pd={perim:g} ps={perim:g} $ {note}")
+def mos(name, d, g, s, b, kind, w, l, note, nf=1):
+    finger = w / nf
+    drains, sources = (nf + 1) // 2, (nf + 2) // 2
+    shape = [round(x, 4) for x in (drains * finger * 0.29, sources * finger * 0.29,
+                                   2 * drains * (finger + 0.29), 2 * sources * (finger + 0.29))]
+    return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{kind} W={w:g} L={l:g} nf={nf} "
+            "ad={:g} as={:g} pd={:g} ps={:g} $ {}".format(*shape, note))
 
 import sys
 inverter_length = float(sys.argv[1]) if len(sys.argv) > 1 else 0.5
@@ -21,17 +23,17 @@ lines.append("")
 lines.append("* Unit cells")
 lines.append("* The kit's nfet_01v8 model is binned by finger width, so a 5 um finger carries 4 % (ff_hot) to 10 %")
 lines.append("* (ss_cold) less than a third of a 15 um finger at the same bias. Draw M1 from these same units to keep code 30 on the reference.")
+lines.append("* Each bit's units are one multi-finger device, whose mismatch the kit scales with its whole area.")
 
 switch_width = {5: 20, 4: 10, 3: 5, 2: 2.5, 1: 1.25, 0: 0.63}
 for i in reversed(range(6)):
     units = 2 ** i
     lines.append("")
     lines.append(f"* Bit {i}: {units} unit cell{'s' if units > 1 else ''}, {18 * units} uA")
-    for k in range(units):
-        lines.append(mos(f"XMU{i}_{k}", f"s{i}_{k}", "iref", "vssa", "vssa", "nfet_01v8", 5, 1,
-                         "unit: 1/30 of M1's width, 18 uA"))
-        lines.append(mos(f"XMC{i}_{k}", f"c{i}", "ncas", f"s{i}_{k}", "vssa", "nfet_01v8", 5, 0.5,
-                         "1/30 of M1C, so the unit drain sits where M1's does"))
+    lines.append(mos(f"XMU{i}", f"s{i}", "iref", "vssa", "vssa", "nfet_01v8", 5 * units, 1,
+                     "5 um units, each 1/30 of M1: 18 uA", units))
+    lines.append(mos(f"XMC{i}", f"c{i}", "ncas", f"s{i}", "vssa", "nfet_01v8", 5 * units, 0.5,
+                     "units of 1/30 of M1's cascode, so the unit drain sits where M1's does", units))
     lines.append(mos(f"XMS{i}", "sum", f"code{i}", f"c{i}", "vssa", "nfet_01v8", switch_width[i], 0.15,
                      "scaled with the bit current; under 0.1 V at ss_cold"))
     lines.append(mos(f"XMSB{i}", "ioutb", f"codeb{i}", f"c{i}", "vssa", "nfet_01v8", switch_width[i], 0.15,
