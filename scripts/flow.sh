@@ -30,5 +30,9 @@ echo "flow: done in $((SECONDS - start)) s"
 echo "flow: timing slow and fast corners"
 "${flow[@]}" run RUN_SCRIPT="$PWD/flow/slack.tcl" >"$work/slack.log" 2>&1 || true
 
+# Supply current: clock running at typical, leakage at fast and hot
+echo "flow: power at typical and at fast and hot"
+"${flow[@]}" run RUN_SCRIPT="$PWD/flow/power.tcl" >"$work/power.log" 2>&1 || true
+
 # Report
-python3 scripts/flow_figures.py "$work/logs/sky130hd/apc_ctrl/base/5_2_route.json" "$work/slack.log"
+python3 scripts/flow_figures.py "$work/logs/sky130hd/apc_ctrl/base/5_2_route.json" "$work/slack.log" "$work/power.log"

@@ -9,6 +9,8 @@ import sys
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 SLACK_LINE = re.compile(r"^slack (\w+) (\w+) (\S+)$")
+POWER_LINE = re.compile(r"^power (\w+) total_w (\S+) leakage_w (\S+) supply_v (\S+)$")
+POWER_CORNERS = ("typical", "leaky")
 ROUTE_KEYS = (
     "detailedroute__route__drc_errors",
     "detailedroute__antenna__violating__nets",
@@ -60,23 +62,51 @@ def parse_slacks(lines):
     return {check: min(slacks[check, corner] for corner in CORNERS) for check in CHECKS}
 
 
-def main(route_json, slack_log):
+def parse_power(lines):
+    """Return the clock-running current at typical and the leakage current at
+    the leaky corner, in uA, from the power script's lines."""
+    found = {}
+    for line in lines:
+        match = POWER_LINE.match(line.strip())
+        if not match:
+            continue
+        corner = match[1]
+        if corner not in POWER_CORNERS or corner in found:
+            raise FigureError(f"unexpected power line: {line.strip()!r}")
+        try:
+            total, leakage, supply = (float(text) for text in match.groups()[1:])
+        except ValueError as error:
+            raise FigureError(f"garbled power line: {line.strip()!r}") from error
+        if not all(math.isfinite(value) and value >= 0 for value in (total, leakage)) or supply <= 0:
+            raise FigureError(f"power out of range: {line.strip()!r}")
+        found[corner] = (total / supply * 1e6, leakage / supply * 1e6)
+    missing = [corner for corner in POWER_CORNERS if corner not in found]
+    if missing:
+        raise FigureError("missing power: " + ", ".join(missing))
+    return {"active_ua": found["typical"][0], "leakage_ua": found["leaky"][1]}
+
+
+def main(route_json, slack_log, power_log):
     try:
         with open(route_json) as handle:
             violations = parse_violations(handle.read())
         with open(slack_log) as handle:
             worst = parse_slacks(handle)
+        with open(power_log) as handle:
+            power = parse_power(handle)
     except (FigureError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
     print(f"violations = {violations}")
     print(f"setup_slack_ns = {worst['setup']:.3f}")
     print(f"hold_slack_ns = {worst['hold']:.3f}")
+    print(f"counter_active_ua = {power['active_ua']:.4g}")
+    print(f"counter_leakage_ua = {power['leakage_ua']:.4g}")
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: flow_figures.py ROUTE_JSON SLACK_LOG", file=sys.stderr)
+    if len(sys.argv) != 4:
+        print("usage: flow_figures.py ROUTE_JSON SLACK_LOG POWER_LOG", file=sys.stderr)
         sys.exit(2)
-    sys.exit(main(sys.argv[1], sys.argv[2]))
+    sys.exit(main(*sys.argv[1:]))

@@ -84,3 +84,45 @@ def test_missing_route_metric_fails(key):
 def test_garbled_route_metrics_fail(text):
     with pytest.raises(flow_figures.FigureError):
         flow_figures.parse_violations(text)
+
+
+POWER_LOG = """\
+Total                  4.50e-04   8.94e-05   7.11e-10   5.39e-04 100.0%
+power typical total_w 0.000540 leakage_w 7.1e-10 supply_v 1.80
+power leaky total_w 0.000659 leakage_w 1.95e-6 supply_v 1.95
+""".splitlines()
+
+
+def test_known_power():
+    power = flow_figures.parse_power(POWER_LOG)
+    assert power["active_ua"] == pytest.approx(300)
+    assert power["leakage_ua"] == pytest.approx(1.0)
+
+
+def test_power_corners_in_either_order():
+    power = flow_figures.parse_power(list(reversed(POWER_LOG)))
+    assert power["active_ua"] == pytest.approx(300)
+    assert power["leakage_ua"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("dropped", [1, 2])
+def test_missing_power_fails(dropped):
+    lines = list(POWER_LOG)
+    del lines[dropped]
+    with pytest.raises(flow_figures.FigureError):
+        flow_figures.parse_power(lines)
+
+
+@pytest.mark.parametrize("line", [
+    "power typical total_w nan leakage_w 7.1e-10 supply_v 1.80",
+    "power typical total_w 0.00054 leakage_w -1 supply_v 1.80",
+    "power typical total_w 0.00054 leakage_w 7.1e-10 supply_v 0",
+])
+def test_garbled_power_fails(line):
+    with pytest.raises(flow_figures.FigureError):
+        flow_figures.parse_power([line, POWER_LOG[2]])
+
+
+def test_power_printed_twice_fails():
+    with pytest.raises(flow_figures.FigureError):
+        flow_figures.parse_power(POWER_LOG + [POWER_LOG[1]])
