@@ -77,6 +77,33 @@ After ``rst_n`` rises the counter behaves as after a power-down release, so
 the earliest release is the seventh edge. A burst whose ``burst_en`` is still
 high at the first edge after ``rst_n`` rises is treated as cut and skipped.
 
+Supply current
+--------------
+
+The counter clocks every flop on every cycle, so its ``vddd`` current does not
+fall by itself in power-down. You must stop ``clk`` at its source while
+``pwr_dn`` is high; the counter then draws only its leakage, and it keeps its
+code. Stop the clock no earlier than two cycles after ``pwr_dn`` rises, so that
+the synchroniser parks the node first, and restart it before ``pwr_dn`` falls.
+
+``flow/power.tcl`` reads the routed design after ``scripts/flow.sh`` and
+reports its power with the clock at 250 MHz and the inputs quiet. The kit has
+no 85 C library, so the leakage is read from the ff library at 100 C and
+1.95 V, which overstates it. These figures are the flow's estimates from
+Liberty, not transistor simulation, and sit on ``vddd``, beside the rows that
+cover ``vdda``.
+
+=============================== ============ ==================================
+Figure                          Result       Conditions
+=============================== ============ ==================================
+``flow.counter_active_ua``      299 uA       Clock running, tt, 25 C, 1.80 V
+``flow.counter_leakage_ua``     0.94 uA      Clock stopped, ff, 100 C, 1.95 V
+=============================== ============ ==================================
+
+Both come from ``scripts/flow.sh`` on the commit that added ``flow/power.tcl``,
+run outside CI on this machine; CI's ``signoff run`` prints them again in the
+``flow`` bench.
+
 Timing
 ------
 
