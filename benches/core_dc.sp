@@ -2,7 +2,13 @@
 * The rest level V_R is read with the reset closed and no monitor current.
 * X is then forced to V_R and to V_R - 250 mV by a source to read the switch
 * overdrives, the mirror's saturation margin, the hold error of A and the
-* lower clamp's current.
+* clamp currents.
+* The clamp currents are the forcing source's own current with S1, the reset
+* and the sample switch open, so every other path to X is open and only nets
+* and bench-side currents are read. The overdrives and the mirror margins
+* still need device probes (threshold and Vdsat of S1 and of the mirror's
+* output devices), which an extracted core renumbers, so they are figures of
+* the schematic only.
 .include ../circuits/apc_core.sp
 .include ../circuits/apc_bias.sp
 .include lib/laser.sp
@@ -10,7 +16,7 @@
 .param dataon=0 reset=1 forced=0 level=0.9
 Vvdda vdda 0 {vdd}
 Vvssa vssa 0 0
-Vsupply vsupply 0 3.3
+Vsupply vsupply 0 {vdd}
 Vpwrdn pwr_dn 0 0
 Xref iref pwr_dn vsupply vssa reference_source
 Vd d 0 {dataon*vdd}
@@ -70,7 +76,7 @@ if marginm2 lt marginm2c
   let margin = marginm2
 end
 echo "mirror_margin_open_mv = $&margin"
-let clamp = abs(@m.xcore.xnode.xmcl.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+let clamp = abs(i(vforce)) * 1e6
 echo "clamp_rest_ua = $&clamp"
 
 * X at the bottom of the working range
@@ -79,7 +85,7 @@ set lowv = "$&low"
 alterparam level=$lowv
 reset
 op
-let clamp = abs(@m.xcore.xnode.xmcl.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+let clamp = abs(i(vforce)) * 1e6
 echo "clamp_low_ua = $&clamp"
 
 * X at the top of the working range
@@ -88,7 +94,7 @@ set highv = "$&high"
 alterparam level=$highv
 reset
 op
-let upper = abs(@m.xcore.xnode.xmcu.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let upper = abs(i(vforce)) * 1e6
 echo "upper_clamp_high_ua = $&upper"
 
 * Monitor current gone: the clamp carries the whole reference

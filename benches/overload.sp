@@ -3,6 +3,9 @@
 * the reference) and then at code 0 (no monitor current). The clamps must hold
 * X between the rails, and the mirror must stay saturated under the lower
 * clamp.
+* X is read on the mon net. The mirror margin needs the Vdsat of the output
+* unit and cascode, a device probe that an extracted core renumbers, so it is
+* a figure of the schematic only.
 .include ../circuits/apc_analog.sp
 .include lib/laser.sp
 
@@ -17,7 +20,7 @@ Vvddd vddd 0 {vdd}
 Vvssa vssa 0 0
 Vlaser vlaser 0 1.2
 Vpd vpd 0 {vdd}
-Vsupply vsupply 0 3.3
+Vsupply vsupply 0 {vdd}
 Vpwrdn pwr_dn 0 0
 Xref iref pwr_dn vsupply vssa reference_source
 Vgain gain 0 1
