@@ -2,6 +2,8 @@
 .include ../circuits/apc_bias.sp
 .include ../circuits/apc_mirror.sp
 .include ../circuits/apc_dac.sp
+.include ../circuits/apc_databuf.sp
+.include ../circuits/apc_switch.sp
 
 * Supplies
 Vdda vdda 0 {vdd}
@@ -28,15 +30,19 @@ Vcode2 code2 0 {vdd}
 Vcode1 code1 0 {vdd}
 Vcode0 code0 0 0
 
-* Data: ones for 10 ns to settle, then 10 at 1 Gb/s with the ones in 11-12 ns, 13-14 ns and so on
-Vdata data 0 pulse(1 0 10n 1p 1p 1n 2n)
-Vdata_bar data_bar 0 pulse(0 1 10n 1p 1p 1n 2n)
-Aadc [data data_bar] [data_digital data_bar_digital] to_digital
-.model to_digital adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
-Adac [data_bar_digital data_digital] [dd_drive ddb_drive] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-Xdd_driver dd_drive vssa vssa vdda vdda dd sky130_fd_sc_hd__inv_4
-Xddb_driver ddb_drive vssa vssa vdda vdda ddb sky130_fd_sc_hd__inv_4
+* Data: ones for 10 ns to settle, then 10 at 1 Gb/s with the ones from 11 ns, 13 ns and so on
+Vdataideal dataideal 0 pulse({vdd} 0 10n 50p 50p 950p 2n)
+Xfirst dataideal vssa vssa vdda vdda datamid sky130_fd_sc_hd__inv_2
+Xsecond datamid vssa vssa vdda vdda data sky130_fd_sc_hd__inv_4
+
+* Data driver with its other loads: S1 and the compensation switch, held at V_R
+Xbuf data pwr_dn dd ddb vdda vssa apc_databuf
+Cwd dd vssa 40f $ wire estimate as in the analog top
+Cwdb ddb vssa 40f
+Vx x 0 0.9
+Vy y 0 0.9
+Vswitch_a switch_a 0 0.9
+Xswitch x switch_a y dd ddb vssa vssa vdda vssa apc_switch
 
 * Laser and dummy load levels through sense sources
 Vout_level out_level 0 1.2
@@ -51,23 +57,32 @@ save i(vsense_out) i(vsense_outb) v(dd) v(ddb) v(xdac.sum)
 echo "dac_edges: transient, 26 ns"
 tran 1p 26n 0 2p
 
-* Levels: settled one before the pattern, middle of a late zero
+* Fifth one of the pattern, found on dd, which lags data by the driver
+let half_supply = 0.5 * vecmax(v(dd))
+meas tran one_start when v(dd)=$&half_supply rise=5
+let before = one_start - 0.5e-9
+let zero_start = one_start + 1e-9
+let zero_before = zero_start - 0.5e-9
+let zero_mid = zero_start + 0.5e-9
+let zero_mid_early = zero_mid - 0.2e-9
+let zero_mid_late = zero_mid + 0.2e-9
+
+* Levels: settled one before the pattern, middle of the zero after the fifth one
 meas tran level_high avg i(vsense_out) from=8n to=10n
-meas tran level_low avg i(vsense_out) from=20.3n to=20.7n
+meas tran level_low avg i(vsense_out) from=$&zero_mid_early to=$&zero_mid_late
 let span = level_high - level_low
 let level_10 = level_low + 0.1 * span
 let level_50 = level_low + 0.5 * span
 let level_90 = level_low + 0.9 * span
-let half_supply = 0.5 * vecmax(v(dd))
 
-* Fifth one of the pattern, 19 to 20 ns
-meas tran rise_time trig i(vsense_out) val=$&level_10 rise=1 td=18.5n targ i(vsense_out) val=$&level_90 rise=1 td=18.5n
-meas tran fall_time trig i(vsense_out) val=$&level_90 fall=1 td=19.5n targ i(vsense_out) val=$&level_10 fall=1 td=19.5n
-meas tran rise_delay trig v(dd) val=$&half_supply rise=1 td=18.5n targ i(vsense_out) val=$&level_50 rise=1 td=18.5n
-meas tran fall_delay trig v(dd) val=$&half_supply fall=1 td=19.5n targ i(vsense_out) val=$&level_50 fall=1 td=19.5n
-meas tran pulse_charge integ i(vsense_out) from=18.5n to=20.5n
-meas tran peak_current max i(vsense_out) from=18.5n to=20.5n
-meas tran sum_low min v(xdac.sum) from=18.5n to=20.5n
+* Edges, delays and charge of the fifth one, from the zero before it to the middle of the next
+meas tran rise_time trig i(vsense_out) val=$&level_10 rise=1 td=$&before targ i(vsense_out) val=$&level_90 rise=1 td=$&before
+meas tran fall_time trig i(vsense_out) val=$&level_90 fall=1 td=$&zero_before targ i(vsense_out) val=$&level_10 fall=1 td=$&zero_before
+meas tran rise_delay trig v(dd) val=$&half_supply rise=1 td=$&before targ i(vsense_out) val=$&level_50 rise=1 td=$&before
+meas tran fall_delay trig v(dd) val=$&half_supply fall=1 td=$&zero_before targ i(vsense_out) val=$&level_50 fall=1 td=$&zero_before
+meas tran pulse_charge integ i(vsense_out) from=$&before to=$&zero_mid
+meas tran peak_current max i(vsense_out) from=$&before to=$&zero_mid
+meas tran sum_low min v(xdac.sum) from=$&before to=$&zero_mid
 meas tran sum_settled avg v(xdac.sum) from=8n to=10n
 
 let rise_ps = rise_time * 1e12

@@ -1,5 +1,6 @@
 * Data driver edges, crossing and supply current
 .include circuits/apc_databuf.sp
+.include circuits/apc_switch.sp
 
 .param vr=0.9 sign=1 switch_drop=0.05
 
@@ -21,24 +22,26 @@ Adac [pattern_digital] [pattern_drive] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 Xdriver pattern_drive vssa vssa vdda vdda data sky130_fd_sc_hd__inv_2
 
-* driver under test on its own supply
-Xbuf data d db buf_supply vssa apc_databuf
+* driver under test on its own supply, powered up
+Vpwr_dn pwr_dn 0 0
+Xbuf data pwr_dn d db buf_supply vssa apc_databuf
+Cwd d vssa 40f $ wire estimate as in the analog top
+Cwdb db vssa 40f
 
-* S1 from X and the compensation switch from Y into A
+* S1 and the compensation switch into A, with their local PMOS gate drivers
 * A is held at V_R and X and Y sit one small drop away, so each switch's current
-* follows its conductance and S1's share of the two is the handover.
+* follows its conductance, and S1's share of A's current is the hand-over. The
+* follower and its load are off (vcb and iref on vssa), so A's current is the
+* two switches' alone.
 Vx x 0 {vr+sign*switch_drop}
 Vy y 0 {vr+sign*switch_drop}
 Va a 0 {vr}
-XS1n x d a vssa sky130_fd_pr__nfet_01v8_lvt W=20 L=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XS1p x db a vdda sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XScompn y db a vssa sky130_fd_pr__nfet_01v8_lvt W=20 L=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XScompp y d a vdda sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xswitch x a y d db vssa vssa vdda vssa apc_switch
 
 * DAC data pair with its tail current and output nodes
 Idac dac_source 0 540u
-Viout iout 0 0.45
-Vioutb ioutb 0 0.45
+Viout iout 0 0.9
+Vioutb ioutb 0 0.9
 XDACp iout d dac_source vssa sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XDACn ioutb db dac_source vssa sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
@@ -48,7 +51,7 @@ Vlow low 0 {0.1*vdd}
 Vhigh high 0 {0.9*vdd}
 
 .control
-save v(data) v(d) v(db) v(half) v(low) v(high) i(Vx) i(Vy) i(Viout) i(Vbuf)
+save v(data) v(d) v(db) v(half) v(low) v(high) i(Vx) i(Va) i(Viout) i(Vbuf)
 let cross_low = 1e6
 let skew = 0
 let rise_worst = 0
@@ -59,7 +62,7 @@ let window_end = 0
 let idd = 0
 let idle_worst = 0
 let s1_plus = 0
-let comp_plus = 0
+let a_plus = 0
 let dac_time = 0
 let pulse_error = 0
 
@@ -136,12 +139,12 @@ meas tran supply avg i(Vbuf) from=$&window_start to=$&window_end
 let idd = -supply * 1e6
 echo "idd_ua = $&idd"
 
-* charges through S1, the compensation switch and the DAC's iout side
+* charges through S1, into A, and through the DAC's iout side
 meas tran s1_charge integ i(Vx) from=$&window_start to=$&window_end
-meas tran comp_charge integ i(Vy) from=$&window_start to=$&window_end
+meas tran a_charge integ i(Va) from=$&window_start to=$&window_end
 meas tran iout_charge integ i(Viout) from=$&window_start to=$&window_end
 let s1_plus = s1_charge
-let comp_plus = comp_charge
+let a_plus = a_charge
 let dac_time = -iout_charge / 540e-6 / 5
 
 * idle current with data held low, then high
@@ -160,13 +163,14 @@ alterparam sign = -1
 reset
 tran 1p 25n 0 5p
 meas tran s1_charge integ i(Vx) from=$&window_start to=$&window_end
-meas tran comp_charge integ i(Vy) from=$&window_start to=$&window_end
+meas tran a_charge integ i(Va) from=$&window_start to=$&window_end
 let s1_net = s1_plus - s1_charge
-let comp_net = comp_plus - comp_charge
+let a_net = a_plus - a_charge
 
-* S1's share of the pair's conduction against the DAC's share to iout
+* S1's share of A's current against the DAC's share to iout
+* X's source delivers what A's source takes, so the two charges have opposite signs.
 let period = (window_end - window_start) / 5
-let s1_time = s1_net / (s1_net + comp_net) * period
+let s1_time = -s1_net / a_net * period
 let pulse_error = (s1_time - dac_time) * 1e12
 let s1_time_ps = s1_time * 1e12
 let dac_time_ps = dac_time * 1e12

@@ -1,8 +1,10 @@
 * Power-down current
-* pwr_dn is held high with every input static, as the counter parks them:
-* strobe low, rst_int and smp high, code 30, data low. The vdda current is
-* averaged once the transient has settled, and the iref pin voltage shows
-* where the bench's switched-off reference leaves it.
+* pwr_dn is high from the start, so the transient begins from the settled
+* power-down state, with the counter's outputs parked (strobe low, rst_int and
+* smp high, code 30) while data keeps toggling at 1 Gb/s, since the laser
+* driver's data need not stop in power-down. The vdda current is averaged over
+* whole data periods, and the iref pin voltage shows where the switched-off
+* reference leaves it.
 .include ../circuits/apc_analog.sp
 .include lib/laser.sp
 
@@ -11,15 +13,18 @@ Vvddd vddd 0 {vdd}
 Vvssa vssa 0 0
 Vlaser vlaser 0 1.2
 Vpd vpd 0 {vdd}
-Vsupply vsupply 0 3.3
+Vrefsupply refsupply 0 {vdd}
 Vhigh high 0 {vdd}
 Vlow low 0 0
-Vpwrdn pwrdnideal 0 pwl(0 0 5n 0 {5n+50p} {vdd})
+Vpwrdn pwrdnideal 0 {vdd}
 Xpwrdrive pwrdnideal pwr_dn vddd vssa digital_driver
-Xref iref pwr_dn vsupply vssa reference_source
+* Reference on its own supply, so its leakage is not counted
+Xref iref pwr_dn refsupply vssa reference_source
 Vgain gain 0 1
 Xlaser iout ioutb mon gain vlaser vpd laser_monitor
-Xdata low datain vddd vssa digital_driver
+* Data at 1 Gb/s, 1010, through the kit driver
+Vdataideal dataideal 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
+Xdata dataideal datain vddd vssa digital_driver
 Xstrobe low strobe vddd vssa digital_driver
 Xrst high rst_int vddd vssa digital_driver
 Xsmp high smp vddd vssa digital_driver
@@ -32,19 +37,26 @@ Xc0 low code0 vddd vssa digital_driver
 Xapc vdda vssa iref mon datain iout ioutb code5 code4 code3 code2 code1 code0 strobe rst_int smp pwr_dn dec apc_analog
 Xload dec vssa vssa vddd vddd decb sky130_fd_sc_hd__inv_1
 
-.tran 100p 2u
+.tran 100p 60n
 .control
 set nobreak
-save vvdda#branch iref mon xapc.r
+save vvdda#branch vdda iref mon xapc.r xapc.d xapc.db
 run
-meas tran idd avg i(vvdda) from=1.5u to=2u
-meas tran vref find v(iref) at=2u
-meas tran vmon find v(mon) at=2u
+meas tran idd avg i(vvdda) from=20n to=60n
+meas tran vref find v(iref) at=60n
+meas tran vmon find v(mon) at=60n
+meas tran dhigh max v(xapc.d) from=20n to=60n
+let droop = v(vdda) - v(xapc.db)
+meas tran dbdroop max droop from=20n to=60n
 let iddua = -idd * 1e6
 let vrefmv = vref * 1e3
 let vmonmv = vmon * 1e3
 echo "idd_ua = $&iddua"
 echo "iref_pin_mv = $&vrefmv"
 echo "mon_parked_mv = $&vmonmv"
+let dhighmv = dhigh * 1e3
+let dbdroopmv = dbdroop * 1e3
+echo "d_highest_mv = $&dhighmv"
+echo "db_droop_mv = $&dbdroopmv"
 .endc
 .end

@@ -9,7 +9,9 @@
 .include lib/burst.sp
 .param rate=1e9 zd=0.5 nbits=64 nburst=2
 
-Xref iref pwr_dn vsupply vssa reference_source
+* Reference on its own supply, outside the measured vdda current
+Vrefsupply refsupply 0 {vdd}
+Xref iref pwr_dn refsupply vssa reference_source
 Vgain gain 0 1
 Xlaser iout ioutb mon gain vlaser vpd laser_monitor
 Vpwrdn pwr_dn 0 0

@@ -41,6 +41,7 @@ for i in reversed(range(6)):
 
 lines.append("")
 lines.append("* Data pair")
+lines.append("* dd and ddb overlap high, so one side conducts fully at every instant and sum never dips.")
 lines.append(mos("XMD", "iout", "dd", "sum", "vssa", "nfet_01v8", 20, 0.15,
                  "gate load the data driver is sized for; 1.134 mA at iout 0.9 V, ss_cold"))
 lines.append(mos("XMDB", "ioutb", "ddb", "sum", "vssa", "nfet_01v8", 20, 0.15, "matches XMD"))
