@@ -5,7 +5,7 @@ CORNER ?= tt
 RATE ?= 1e9
 ZD ?= 0.5
 
-.PHONY: all rtl check signoff test loop compensation clean
+.PHONY: all rtl check signoff test loop long-gap compensation clean
 
 all: rtl
 
@@ -29,7 +29,11 @@ test: check signoff
 
 # Whole loop at one corner, printing the code after each burst
 loop: rtl
-	signoff sim signoff/apc.toml loop64 --corner $(CORNER) --at rate=$(RATE),zd=$(ZD)
+	$(PYTHON) scripts/loop.py --corner $(CORNER) --rate $(RATE) --zd $(ZD)
+
+# Decision point after a parked gap of 125 us, not part of CI
+long-gap: rtl
+	$(PYTHON) scripts/long_gap.py --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -4,19 +4,62 @@ import sys
 
 from . import results
 
+SEARCH_STROBES = 9
+HOLD_PERIODS = range(1, 5)
+# Decisions may disagree by the search's finest step near the trip point
+TRIP_TOLERANCE_MV = 0.25
 
-def crossing(offset_high, diff_high, offset_low, diff_low):
-    """Offset at which X - R crosses zero, by a straight line through two runs."""
+
+def crossing(offset_high, diff_high, offset_low, diff_low, trip=0.0):
+    """Offset at which X - R reaches the trip voltage, by a straight line through two runs."""
     if offset_high == offset_low:
         raise ValueError("the two runs have the same offset")
     slope = (diff_high - diff_low) / (offset_high - offset_low)
     if slope <= 0:
         raise ValueError(f"X - R does not rise with monitor current (slope {slope:g} mV/uA)")
-    return offset_high - diff_high / slope
+    return offset_high - (diff_high - trip) / slope
+
+
+def trip_point(pairs, supply):
+    """X - R at which the latch's decision flips, from (X - R in mV, dec in V) pairs.
+
+    The point lies midway between the lowest X - R that decided high and the
+    highest that decided low."""
+    if supply <= 0:
+        raise ValueError(f"supply {supply:g} V must be positive")
+    above = [diff for diff, dec in pairs if dec > supply / 2]
+    below = [diff for diff, dec in pairs if dec <= supply / 2]
+    if not above or not below:
+        decided, side = ("high", "below") if above else ("low", "above")
+        raise ValueError(f"every search strobe decided {decided}: the trip point lies {side} the searched range")
+    high, low = min(above), max(below)
+    if high < low - TRIP_TOLERANCE_MV:
+        raise ValueError(f"the latch decided high at {high:g} mV and low at {low:g} mV")
+    return (high + low) / 2
+
+
+def search_pairs(found):
+    return [(results.last(found, f"decision_search_mv_{k}"), results.last(found, f"decision_search_dec_{k}"))
+            for k in range(SEARCH_STROBES)]
+
+
+def hand_over(found):
+    """Figures of A in the first burst: hold_mv, dip_mv and cascode_margin_mv."""
+    values = {"cascode_margin_mv": results.last(found, "decision_cascode_margin_mv")}
+    if results.last(found, "decision_zero_density") > 0:
+        values["hold_mv"] = sum(results.last(found, f"decision_hold_mv_{p}") for p in HOLD_PERIODS) / len(HOLD_PERIODS)
+        dips, period = [], 0
+        while f"decision_dip_mv_{period}" in found:
+            dips.append(results.last(found, f"decision_dip_mv_{period}"))
+            period += 1
+        if not dips:
+            raise results.MissingFigure("no dip of A was printed")
+        values["dip_mv"] = max(dips)
+    return values
 
 
 def figures(found):
-    """error_ua, x_swing_mv and inside (1 when the point lies within the final pair)."""
+    """error_ua, x_swing_mv, trip_mv, inside (1 when the point lies within the final pair) and A's hand-over."""
     center = results.last(found, "decision_center_ua")
     step = results.last(found, "decision_step_ua")
     laser = results.last(found, "decision_ilaser_ua")
@@ -25,14 +68,15 @@ def figures(found):
     low = results.last(found, "decision_diff_low_mv")
     if laser <= 0 or reference <= 0:
         raise results.MissingFigure(f"laser current {laser:g} uA and reference {reference:g} uA must be positive")
+    trip = trip_point(search_pairs(found), results.last(found, "decision_supply_v"))
 
     # Monitor current of each burst is the laser current times (1 + offset / 540 uA)
-    offset = crossing(center + step, high, center - step, low)
+    offset = crossing(center + step, high, center - step, low, trip)
     flip = laser * (1 + offset / 540)
     swing = max(abs(results.last(found, name)) for name in ("decision_swing_high_mv", "decision_swing_low_mv"))
     inside = int(center - step <= offset <= center + step)
-    return {"error_ua": flip - reference, "x_swing_mv": swing, "point_inside": inside,
-            "slope_mv_per_ua": (high - low) / (2 * step * laser / 540)}
+    return {"error_ua": flip - reference, "x_swing_mv": swing, "trip_mv": trip, "point_inside": inside,
+            "slope_mv_per_ua": (high - low) / (2 * step * laser / 540)} | hand_over(found)
 
 
 def main():

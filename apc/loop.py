@@ -1,11 +1,14 @@
 """Codes of the whole loop, burst by burst, and their scores."""
 
 import os
+import re
 import sys
+from pathlib import Path
 
 from . import results
 
 BITS = 6
+BITS_LINE = re.compile(r"^\s*loop_bits_burst(\d+):(.*)$", re.M)
 
 
 def code_from_levels(levels, supply):
@@ -20,20 +23,26 @@ def code_from_levels(levels, supply):
     return code
 
 
-def burst_codes(found, supply):
-    """Code after each burst, from the bit voltages printed as loop_bitB_burstK, K from 1."""
-    codes = []
-    while True:
-        burst = len(codes) + 1
-        names = [f"loop_bit{bit}_burst{burst}" for bit in range(BITS - 1, -1, -1)]
-        present = [name in found for name in names]
-        if not any(present):
-            break
-        if not all(present):
-            raise results.MissingFigure(f"burst {burst} lacks some of its code bits")
-        codes.append(code_from_levels([results.last(found, name) for name in names], supply))
-    if not codes:
+def burst_codes(text, supply):
+    """Code after each burst, from the bit levels printed as 'loop_bits_burstK: b5 ... b0', K from 1.
+
+    Where the deck also printed loop_code_burstK, the two must agree."""
+    levels = {}
+    for burst, words in BITS_LINE.findall(text):
+        try:
+            levels[int(burst)] = [float(word) for word in words.split()]
+        except ValueError:
+            raise results.MissingFigure(f"burst {burst} has a garbled bit level: {words.strip()}") from None
+    if not levels:
         raise results.MissingFigure("no burst code was printed")
+    if sorted(levels) != list(range(1, len(levels) + 1)):
+        raise results.MissingFigure(f"bursts {sorted(levels)} were printed, not 1 to {len(levels)}")
+    codes = [code_from_levels(levels[burst], supply) for burst in sorted(levels)]
+    found = results.read(text)
+    for burst, code in enumerate(codes, 1):
+        name = f"loop_code_burst{burst}"
+        if name in found and results.last(found, name) != code:
+            raise ValueError(f"burst {burst}: the deck printed code {results.last(found, name):g}, its bits read {code}")
     return codes
 
 
@@ -63,7 +72,10 @@ def main():
     if supply <= 0:
         sys.exit("loop: give the supply (SIGNOFF_VDD)")
     try:
-        codes = burst_codes(results.read_log(folder), supply)
+        log = Path(folder) / "run.log"
+        if not log.is_file():
+            raise results.MissingFigure(f"{log} does not exist")
+        codes = burst_codes(log.read_text(errors="replace"), supply)
         score = error_against_balance(codes)
     except (results.MissingFigure, ValueError) as error:
         sys.exit(f"loop: {error}")

@@ -51,7 +51,7 @@ def main():
     if done.returncode != 0:
         sys.exit(f"loop: ngspice failed, see {folder}/loop32.log")
     try:
-        codes = loop.burst_codes(results.read(done.stdout), supply)
+        codes = loop.burst_codes(done.stdout, supply)
     except (results.MissingFigure, ValueError) as error:
         sys.exit(f"loop: {error}")
     for burst, code in enumerate(codes, 1):

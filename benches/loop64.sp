@@ -1,6 +1,7 @@
 * Whole loop at typical, 64-bit bursts
 * The counter starts at code 26, four codes below balance, and runs eight
-* bursts. The code pins are read before each release.
+* bursts. The code pins are read before each release and printed as the run
+* goes on: the bit levels, which the post script checks, and the code.
 .include ../circuits/apc_analog.sp
 .include lib/laser.sp
 .include lib/ctrl.sp
@@ -22,29 +23,43 @@ Xctrl clk rst_n burst_en pwr_dn dec zero one one zero one zero
 * Macro
 Xapc vdda vssa iref mon datain iout ioutb code5 code4 code3 code2 code1 code0 strobe rst_int smp pwr_dn dec apc_analog
 
-.csparam tstop={tstop} first={release0+tburst-3n} tburst={tburst} nburst={nburst}
-.tran 50p {tstop}
+.csparam tstop={tstop} first={release0+tburst-3n} tburst={tburst} nburst={nburst} vdd={vdd}
+.tran 50p {tstop} 0 200p
 .control
 set nobreak
-save code5 code4 code3 code2 code1 code0 mon xapc.r strobe
-run
+* Keep ngspice's default trtol of 7, which the decision bench runs at too.
+* XSPICE would cut it to 1 for the co-simulation's bridges and take 1.6 times
+* the CPU; at tt that moves the code-30 decision by about 1 uA, and the loop
+* then dithers 30 and 31 rather than 29 and 30, both 1 LSB from balance.
+set xtrtol=7
+save code5 code4 code3 code2 code1 code0
+let supply = vdd
 let k = 1
 let when = first
-while k <= nburst
+while k le nburst
+
+  * Run to the end of burst k, so that its code is printed as the run goes on
+  stop when time > $&when
+  if k = 1
+    run
+  else
+    resume
+  end
+  delete all
+
+  * Read the code pins before the next release
   meas tran b5 find v(code5) at=$&when
   meas tran b4 find v(code4) at=$&when
   meas tran b3 find v(code3) at=$&when
   meas tran b2 find v(code2) at=$&when
   meas tran b1 find v(code1) at=$&when
   meas tran b0 find v(code0) at=$&when
-  echo "loop_bit5_burst$&k = $&b5"
-  echo "loop_bit4_burst$&k = $&b4"
-  echo "loop_bit3_burst$&k = $&b3"
-  echo "loop_bit2_burst$&k = $&b2"
-  echo "loop_bit1_burst$&k = $&b1"
-  echo "loop_bit0_burst$&k = $&b0"
+  let code = 32 * (b5 gt supply / 2) + 16 * (b4 gt supply / 2) + 8 * (b3 gt supply / 2) + 4 * (b2 gt supply / 2) + 2 * (b1 gt supply / 2) + (b0 gt supply / 2)
+  echo "loop_bits_burst$&k: $&b5 $&b4 $&b3 $&b2 $&b1 $&b0"
+  echo "loop_code_burst$&k = $&code"
   let k = k + 1
   let when = when + tburst
 end
+resume
 .endc
 .end

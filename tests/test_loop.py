@@ -5,12 +5,15 @@ import pytest
 from apc import loop, results
 
 
-def bits_log(codes, supply=1.8):
+def bits_log(codes, supply=1.8, printed=True):
+    """A run log as the loop deck prints it: bit levels, most significant first, and the code."""
     lines = []
     for burst, code in enumerate(codes, 1):
-        for bit in range(6):
-            lines.append(f"loop_bit{bit}_burst{burst} = {supply if code >> bit & 1 else 0.002}")
-    return results.read("\n".join(lines))
+        levels = " ".join(str(supply if code >> bit & 1 else 0.002) for bit in range(5, -1, -1))
+        lines.append(f"loop_bits_burst{burst}: {levels}")
+        if printed:
+            lines.append(f"loop_code_burst{burst} = {code}")
+    return "\n".join(lines)
 
 
 def test_code_from_levels():
@@ -29,16 +32,35 @@ def test_burst_codes_round_trip():
     assert loop.burst_codes(bits_log(codes), 1.8) == codes
 
 
+def test_burst_codes_without_the_printed_code():
+    assert loop.burst_codes(bits_log([26, 63, 0], supply=1.62, printed=False), 1.62) == [26, 63, 0]
+
+
 def test_missing_bit_fails():
-    found = bits_log([27, 28])
-    del found["loop_bit3_burst2"]
+    text = bits_log([27, 28]).replace("loop_bits_burst2: 0.002 1.8 1.8 1.8 0.002 0.002", "loop_bits_burst2: 0.002 1.8 1.8 1.8 0.002")
+    with pytest.raises(ValueError):
+        loop.burst_codes(text, 1.8)
+
+
+def test_garbled_bit_fails():
     with pytest.raises(results.MissingFigure):
-        loop.burst_codes(found, 1.8)
+        loop.burst_codes(bits_log([27]).replace("0.002", "0.0x2", 1), 1.8)
+
+
+def test_missing_burst_fails():
+    text = "\n".join(line for line in bits_log([27, 28, 29]).splitlines() if "burst2" not in line)
+    with pytest.raises(results.MissingFigure):
+        loop.burst_codes(text, 1.8)
+
+
+def test_code_that_disagrees_with_its_bits_fails():
+    with pytest.raises(ValueError):
+        loop.burst_codes(bits_log([27, 28]).replace("loop_code_burst2 = 28", "loop_code_burst2 = 29"), 1.8)
 
 
 def test_no_codes_fails():
     with pytest.raises(results.MissingFigure):
-        loop.burst_codes(results.read("nothing = 1"), 1.8)
+        loop.burst_codes("nothing = 1", 1.8)
 
 
 def test_error_against_balance_reads_bursts_six_to_eight():

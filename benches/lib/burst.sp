@@ -18,7 +18,7 @@ Vvddd vddd 0 {vdd}
 Vvssa vssa 0 0
 Vlaser vlaser 0 1.2
 Vpd vpd 0 {vdd}
-Vsupply vsupply 0 3.3
+Vsupply vsupply 0 {vdd}
 
 * Clock and reset
 Vclock clock 0 pulse(0 {vdd} {2n-edge/2} {edge} {edge} {2n-edge} 4n)

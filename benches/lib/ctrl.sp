@@ -3,8 +3,9 @@
 + strobe rst_int smp code5 code4 code3 code2 code1 code0 vddd vssd
 
 * Input gates
-* Each input passes a pair of inv_1, so the pin sees the gate load of an
-* input buffer and the bridge reads a full-swing edge.
+* Each input that moves passes a pair of inv_1, so the pin sees the gate load
+* of an input buffer and the bridge reads a full-swing edge. The init code is
+* static and goes to the bridge as it is.
 Xin_clk_a     clk           vssd vssd vddd vddd clk_n       sky130_fd_sc_hd__inv_1
 Xin_clk_b     clk_n         vssd vssd vddd vddd clk_in      sky130_fd_sc_hd__inv_1
 Xin_rst_a     rst_n         vssd vssd vddd vddd rst_n_n     sky130_fd_sc_hd__inv_1
@@ -15,23 +16,11 @@ Xin_pwr_a     pwr_dn        vssd vssd vddd vddd pwr_dn_n    sky130_fd_sc_hd__inv
 Xin_pwr_b     pwr_dn_n      vssd vssd vddd vddd pwr_dn_in   sky130_fd_sc_hd__inv_1
 Xin_dec_a     dec           vssd vssd vddd vddd dec_n       sky130_fd_sc_hd__inv_1
 Xin_dec_b     dec_n         vssd vssd vddd vddd dec_in      sky130_fd_sc_hd__inv_1
-Xin_init5_a   init5         vssd vssd vddd vddd init5_n     sky130_fd_sc_hd__inv_1
-Xin_init5_b   init5_n       vssd vssd vddd vddd init5_in    sky130_fd_sc_hd__inv_1
-Xin_init4_a   init4         vssd vssd vddd vddd init4_n     sky130_fd_sc_hd__inv_1
-Xin_init4_b   init4_n       vssd vssd vddd vddd init4_in    sky130_fd_sc_hd__inv_1
-Xin_init3_a   init3         vssd vssd vddd vddd init3_n     sky130_fd_sc_hd__inv_1
-Xin_init3_b   init3_n       vssd vssd vddd vddd init3_in    sky130_fd_sc_hd__inv_1
-Xin_init2_a   init2         vssd vssd vddd vddd init2_n     sky130_fd_sc_hd__inv_1
-Xin_init2_b   init2_n       vssd vssd vddd vddd init2_in    sky130_fd_sc_hd__inv_1
-Xin_init1_a   init1         vssd vssd vddd vddd init1_n     sky130_fd_sc_hd__inv_1
-Xin_init1_b   init1_n       vssd vssd vddd vddd init1_in    sky130_fd_sc_hd__inv_1
-Xin_init0_a   init0         vssd vssd vddd vddd init0_n     sky130_fd_sc_hd__inv_1
-Xin_init0_b   init0_n       vssd vssd vddd vddd init0_in    sky130_fd_sc_hd__inv_1
 
 * Input bridges at half supply
 Ain [%vd(clk_in vssd) %vd(rst_n_in vssd) %vd(burst_en_in vssd) %vd(pwr_dn_in vssd)
-+ %vd(dec_in vssd) %vd(init5_in vssd) %vd(init4_in vssd) %vd(init3_in vssd)
-+ %vd(init2_in vssd) %vd(init1_in vssd) %vd(init0_in vssd)]
++ %vd(dec_in vssd) %vd(init5 vssd) %vd(init4 vssd) %vd(init3 vssd)
++ %vd(init2 vssd) %vd(init1 vssd) %vd(init0 vssd)]
 + [d_clk d_rst_n d_burst_en d_pwr_dn d_dec d_init5 d_init4 d_init3 d_init2 d_init1 d_init0]
 + ctrl_sense
 .model ctrl_sense adc_bridge in_low={vdd/2} in_high={vdd/2}
