@@ -31,7 +31,7 @@ XMPDC ncas pwr_dn vkeep vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 
 * vdda at release, which carries vcb to 0.57 vdda at once; the replica's
 * 72 uA brings it the rest of the way within 22 ns of release.
 XMPF vcb p0 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 72 uA into the replica diode
-XMFR vcb vcb vrep vrep sky130_fd_pr__nfet_01v8_lvt W=29.08 L=0.35 nf=4 ad=4.2166 as=6.325 pd=30.24 ps=45.36 $ MOS diode at the follower's density during zeros (594 uA in 240 um)
+XMFR vcb vcb vrep vrep sky130_fd_pr__nfet_01v8_lvt W=32 L=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ MOS diode at the follower's density (540 uA in 240 um)
 XMPDF vcb pwr_dn vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCCB vcb lift sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.8 pF holds the follower gate against its Cgs
 XMLP lift pwr_dn vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lifts the capacitor within 1 ns and holds it on vdda
@@ -42,7 +42,7 @@ XMLN lift pwr_dn vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd
 * own current at nearly the same headroom (both leave saturation at
 * ss_cold), so the divider below gets back exactly what the replica puts in.
 XMPT vtwin p0 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of XMPF: a quarter, 18 uA, at its finger width
-XMFT vtwin vtwin vsink vsink sky130_fd_pr__nfet_01v8_lvt W=7.27 L=0.35 ad=2.108 as=2.108 pd=15.12 ps=15.12 $ one finger of XMFR, a quarter
+XMFT vtwin vtwin vsink vsink sky130_fd_pr__nfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of XMFR, a quarter
 XMDT vsink vsink vssa vssa sky130_fd_pr__nfet_01v8 W=1.667 L=1 ad=0.4834 as=0.4834 pd=3.914 ps=3.914 $ a third of a unit at three times its density: about 0.88 V, near V_R where it matters, at ss_cold
 XMU2 vrep vsink vssa vssa sky130_fd_pr__nfet_01v8 W=6.667 L=1 nf=4 ad=0.9667 as=1.45 pd=7.827 ps=11.74 $ four times XMDT, at its finger width: takes back 72 uA
 

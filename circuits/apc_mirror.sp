@@ -4,14 +4,11 @@
 * DAC's 5 um units at typical and 10 % at ss_cold. Each leg group is one
 * multi-finger device, whose mismatch the kit scales with its whole area.
 
-.subckt apc_mirror iref a a2 ncas vssa
+.subckt apc_mirror iref a ncas vssa
 * Input: 30 legs, diode through the cascode
 XM1U m1mid iref vssa vssa sky130_fd_pr__nfet_01v8 W=150 L=1 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ 540 uA at 0.14 V overdrive; L=1 and 150 um2 for matching
 XM1C iref ncas m1mid vssa sky130_fd_pr__nfet_01v8 W=150 L=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ cascode; short, so its Vgs leaves the unit 100 mV over Vdsat
 * Output at the switch node A: 30 legs, 1:1
 XM2U m2mid iref vssa vssa sky130_fd_pr__nfet_01v8 W=150 L=1 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ equal to M1
 XM2C a ncas m2mid vssa sky130_fd_pr__nfet_01v8 W=150 L=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ equal to M1's cascode
-* Bleed for the compensation follower: 3 legs, 54 uA
-XM3U m3mid iref vssa vssa sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ one tenth of M1
-XM3C a2 ncas m3mid vssa sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ one tenth of M1's cascode
 .ends

@@ -28,6 +28,36 @@ Dummy sink left floating during zeros
    with a step of its source voltage small enough that the decision point
    moved by under 1 uA.
 
+No switch at the D/DB crossing
+   At every 1 Gb/s edge A dipped by 120 mV at tt and 200 mV at ss_cold for
+   about 0.3 ns: D and DB crossed at about 1.1 V, where S1's NMOS had 0.4 V of
+   drive, and both PMOS devices were off. The data driver is now a
+   cross-coupled latch whose outputs overlap high, and each switch's PMOS gate
+   comes from a local inverter on its NMOS gate line, so the incoming switch
+   conducts before the outgoing one opens. A's dip is now 0.4 to 24 mV.
+
+Follower current stepping at every edge
+   The follower carried 594 uA in zeros and its 54 uA bleed in ones, so Y
+   moved 160 to 170 mV at every edge. A follower load now draws the mirror's
+   current from Y while S1 conducts. Switching the load by a D-gated device at
+   first took charge out of X while X and Y were tied during the overlap
+   (+9 to +17 uA at tt); an 8 pF capacitor on Y and a load switch on the
+   compensation PMOS's gate fixed it.
+
+Follower load fed from vdda
+   The first follower load was fed from vdda in zeros, so that its node never
+   fell, and it held A within 3 to 8 mV between ones and zeros. It cost 304 uA,
+   and ``supply`` read 1718 uA against 1.5 mA. The load's cascode switched on
+   ``ncas`` was tried next: its gate charge kicked ``ncas`` by about 40 mV at
+   each one, and the decision point moved to -11.7 uA at ss_cold. The load is
+   now switched at its drain and unfed in zeros (1406 uA), and A's level in
+   zeros sits 9 to 20 mV above its level in ones; that own row is on the
+   pending list.
+
+Ringing on Y
+   With the follower gate's hold capacitor lifted for start-up, the follower's
+   output looked inductive and Y rang at about 1 GHz. The 8 pF on Y damps it.
+
 Follower gate pulled by its own Cgs
    The follower's gate sat on an 18 uA replica diode alone. The 240 um
    follower's gate-source capacitance coupled each step of Y into the gate,
@@ -71,15 +101,43 @@ Upper clamp that did not clamp
    at ss_cold.
 
 Wake-up decision
-   The first burst after power-down release decides 94 uA low at typical
-   (``wakeup``). Its bias nodes are still moving when R is sampled 28 ns after
-   release: the follower's gate charges through its 18 uA replica branch, and
-   the follower's source Y and the cascode bias settle 25 to 30 ns after
-   release. Parking the follower's gate at vdda in power-down was tried: it
-   opened a 63 uA path through the replica diode and the rest divider in
-   power-down, and with that path cut the first decision was still 85 uA low,
-   because the gate then undershot. The change was taken back, and the row is
-   on the pending list.
+   The first burst after power-down release decided 94 uA low at typical and
+   211 uA low at ss_cold (``wakeup`` of the first whole circuit). The cascode
+   bias and the follower's gate charged through 18 uA replica branches and
+   settled 30 and 60 ns after release, and until the cascode bias was up,
+   M1's diode loop was open, so ``iref`` rose to 2 V and dragged the rest
+   level down. R was then sampled while Y and A still moved. Parking the
+   follower's gate at vdda was tried first and did not help. The fix is in the
+   bias block: ``ncas`` is parked in power-down with its diode opened at the
+   foot, the PMOS master runs at three unit copies, and the follower gate's
+   hold capacitor returns to a node lifted to vdda at release. Every bias node
+   now settles within 2 mV in 23.2 to 23.6 ns (``startup``), and the first
+   burst decides within 15 uA at every corner.
+
+Power drawn by the parked cascode bias
+   Parking ``ncas`` at vdda drew about 100 uA through its diode in
+   power-down. A foot switch now opens the diode in power-down, and ``ncas``
+   is parked on the keeper level.
+
+Rest level moved by the replica's current
+   Raising the follower replica's current moved V_R by up to -60 mV, because
+   its NMOS take-back did not match the replica PMOS, which nearly leaves
+   saturation at ss_cold. A quarter-size twin of the replica branch, at the
+   same finger width, now sets the take-back current.
+
+Slow hold capacitor on the follower's gate
+   A PMOS switch to a precharged hold capacitor was nearly off near vdda at
+   ss_cold and left a 40 ns tail on ``vcb``. The capacitor's bottom plate is
+   now lifted by an inverter, which carries ``vcb`` most of the way at once.
+
+Keeper level away from V_R
+   The keeper divider was 1:2 where the active divider is 4:3, with its PMOS
+   n-well on vdda, and sat -65 to +20 mV from V_R. It is now a copy of the
+   active divider in kind, as stacks of long devices. It tracks its bare
+   divider within 9 mV, but V_R itself sits 10 to 40 mV under the bare divider,
+   because the replica PMOS leaves saturation at the slow PMOS corners and
+   the take-back over-sinks by 3.5 to 7.6 %. The keeper row is on the
+   pending list with its three attempts.
 
 Latch
 -----
@@ -145,3 +203,34 @@ Co-simulation bridges
    order is the kit's (A VGND VNB VPB VPWR Y), the bridges are non-inverting,
    and their delays are 10 ps in and 350 ps out, the latter the kit flop's
    clock-to-output time at typical.
+
+Benches
+-------
+
+Latch memory in the trip search
+   With 2.5 ns low phases at ss_cold the latch carried memory from one strobe
+   to the next, and in one mismatch sample the first search strobe decided
+   high at -5.06 mV while later strobes decided low up to -4.36 mV. The low
+   phase is now 5 ns and one lead strobe is not read.
+
+Node history after the trip search
+   At ss_cold a burst after a 12 ns park ended 5 mV away from a later burst at
+   the same current, because R recovers slowly from the search. The node is
+   parked 48 ns after the search, which brings the two within 0.3 mV.
+
+Hold figures read off the driver's timing
+   The first hand-over rows took the middle of each one from the bench's data
+   timing. D lags it by 0.35 to 0.55 ns, so the middle of a short one fell on
+   the hand-over spike and read -43 mV at ff_hot. The middles are now taken
+   between D's own crossings.
+
+Loop command that started six loops
+   ``make loop`` passed ``--at rate=1e9,zd=0.5``, which ``signoff`` reads as
+   two values of ``rate``: it started six loops, three with a zero-density
+   value as the rate, and one hung. ``scripts/loop.py`` now checks the case,
+   passes one ``--at`` a parameter and prints each burst's code as it comes.
+
+Power-down read after a long settle
+   ``powerdown`` ran 2 us of data at 1 Gb/s to let the parked nodes settle,
+   which took 4.7 CPU-minutes. It now starts from the operating point with
+   ``pwr_dn`` high and averages 40 ns; both read 3.494 uA at ff_hot.
