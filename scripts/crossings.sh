@@ -17,9 +17,15 @@ run() {
     # The decision bench runs its hardest case alone
     [ "$bench" = decision ] && cases=(--at rate=1e9 --at zd=0.75 --samples 0)
     echo "crossings: $bench at $corner"
-    if ! signoff sim benches/crossings.toml "$bench" --corner "$corner" "${cases[@]}" -j 1 \
-            --out "$out/$bench.$corner" > "$log" 2>&1; then
-        echo "crossings: $bench at $corner did not run, see $log"
+    local status=0
+    signoff sim benches/crossings.toml "$bench" --corner "$corner" "${cases[@]}" -j 1 \
+        --out "$out/$bench.$corner" > "$log" 2>&1 || status=$?
+    # signoff sim also exits non-zero when a row is missed
+    if [ "$status" -ne 0 ]; then
+        echo "crossings: $bench at $corner exited $status, see $log"
+    fi
+    if ! grep -q "^$bench $corner" "$log"; then
+        echo "crossings: $bench at $corner printed no figures"
     fi
 }
 
