@@ -21,10 +21,12 @@ def crossing(offset_high, diff_high, offset_low, diff_low, trip=0.0):
 
 
 def trip_point(pairs, supply):
-    """X - R at which the latch's decision flips, from (X - R in mV, dec in V) pairs.
+    """X - R at which the latch's decision flips, from (X - R in mV, dec in V) pairs in search order.
 
-    The point lies midway between the lowest X - R that decided high and the
-    highest that decided low."""
+    The point lies midway between the last strobe that decided high and the last
+    that decided low: the search's final bracket. Under mismatch at ss_cold a
+    coarse strobe right after an 8 to 16 mV step can decide against the later,
+    finer ones, so earlier strobes only narrow the range."""
     if supply <= 0:
         raise ValueError(f"supply {supply:g} V must be positive")
     above = [diff for diff, dec in pairs if dec > supply / 2]
@@ -32,7 +34,7 @@ def trip_point(pairs, supply):
     if not above or not below:
         decided, side = ("high", "below") if above else ("low", "above")
         raise ValueError(f"every search strobe decided {decided}: the trip point lies {side} the searched range")
-    high, low = min(above), max(below)
+    high, low = above[-1], below[-1]
     if high < low - TRIP_TOLERANCE_MV:
         raise ValueError(f"the latch decided high at {high:g} mV and low at {low:g} mV")
     return (high + low) / 2

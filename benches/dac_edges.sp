@@ -18,9 +18,8 @@ Cref ref_supply iref 1p
 
 * Bias and mirror as in the product, mirror outputs held at 0.8 V
 Xbias iref ncas vcb vcl vcu vkeep pwr_dn vdda vssa apc_bias
-Xmirror iref a a2 ncas vssa apc_mirror
+Xmirror iref a ncas vssa apc_mirror
 Va a 0 0.8
-Va2 a2 0 0.8
 
 * Code 30
 Vcode5 code5 0 0

@@ -20,13 +20,12 @@ XMCP y comp_gate_p a y sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 p
 XMCF vdda vcb y y sky130_fd_pr__nfet_01v8_lvt W=240 L=0.35 nf=8 ad=69.6 as=69.6 pd=481 ps=481 $ bias-gated half of the double gate: wide for a low Vgs, so vcb fits under 1.62 V at ss_cold; body on its source in an isolated p-well for headroom
 
 * Follower load
-* While S1 conducts, this sink draws the mirror's current from Y, so the
-* follower carries 540 uA in ones and zeros alike. In zeros its switch opens
-* and the unit pulls its own drain down and stops, so it draws nothing from
-* vdda. Feeding it from vdda in zeros held Y steadier but cost 304 uA of
-* active current, which the 1.5 mA row cannot spare.
+* While the compensation switch is open, this sink draws the mirror's current
+* from Y, so the follower carries 540 uA in ones and zeros alike. While the
+* switch conducts, the sink is fed from vdda, so its node is never left floating.
 XMLU load iref vssa vssa sky130_fd_pr__nfet_01v8 W=150 L=1 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ M2's 30 legs, so it copies A's 540 uA
-XMLY y comp_gate_p load vssa sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ on the compensation PMOS's gate, so it closes only once that switch has opened and X is no longer tied to Y
+XMLY y comp_gate_p load vssa sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ on the compensation PMOS's gate, so its edge charge into Y opposes that switch's
+XMLS vdda db load vssa sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ narrow, so its source sits near Y at typical
 
 * Hold capacitor on Y
 * Y is tied to X through both switches while they overlap, so any step of Y

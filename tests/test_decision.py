@@ -107,6 +107,15 @@ def test_trip_point_outside_the_search_fails():
         decision.trip_point([(diff, 0) for diff, _ in SEARCH], 1.8)
 
 
+def test_trip_point_from_the_final_bracket():
+    # search of an ss_cold mismatch sample: the third strobe decided high below the final bracket
+    pairs = [(0.95, 1.62), (-14.93, 0), (-6.51, 1.62), (-10.25, 0), (-7.92, 0), (-6.62, 0),
+             (-5.84, 0), (-5.32, 1.62), (-5.18, 1.62)]
+    assert decision.trip_point(pairs, 1.62) == pytest.approx((-5.18 - 5.84) / 2)
+    reordered = pairs[:6] + [(-5.18, 1.62), (-5.32, 1.62), (-5.84, 0)]
+    assert decision.trip_point(reordered, 1.62) == pytest.approx((-5.32 - 5.84) / 2)
+
+
 def test_contradicting_decisions_fail():
     with pytest.raises(ValueError):
         decision.trip_point([(-2, 1.8), (2, 0)], 1.8)
