@@ -27,11 +27,6 @@ Xapc vdda vssa iref mon datain iout ioutb code5 code4 code3 code2 code1 code0 st
 .tran 50p {tstop} 0 200p
 .control
 set nobreak
-* Keep ngspice's default trtol of 7, which the decision bench runs at too.
-* XSPICE would cut it to 1 for the co-simulation's bridges and take 1.6 times
-* the CPU; at tt that moves the code-30 decision by about 1 uA, and the loop
-* then dithers 30 and 31 rather than 29 and 30, both 1 LSB from balance.
-set xtrtol=7
 save code5 code4 code3 code2 code1 code0
 let supply = vdd
 let k = 1

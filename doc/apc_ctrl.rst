@@ -72,6 +72,11 @@ release is edge 7, 24 to 28 ns after the fall, and the first data bit comes
 8 ns later. A burst whose ``burst_en`` is already high then is released at
 edge 7.
 
+Hold ``pwr_dn`` high for at least one clock period plus the synchroniser's
+setup time. The analog blocks act on ``pwr_dn`` at once, but a shorter pulse
+can fall between two clock edges: the counter then never parks the node and
+counts on a burst whose biases were cut.
+
 ``rst_n`` low parks the node and loads ``init`` at once, with no clock edge.
 After ``rst_n`` rises the counter behaves as after a power-down release, so
 the earliest release is the seventh edge. A burst whose ``burst_en`` is still

@@ -2,10 +2,17 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it,
-and a second review of the plan added four cases (C1 to C4). Each row gives
-the failing case, its severity, the fix and the test or run that covers it,
-with that run's result now. Results are from schematic simulation, in the sign-off run of commit 88b1142
-(``signoff run signoff/apc.toml``) unless another run is named.
+and a second review of the plan added four cases (C1 to C4). The first whole
+circuit was reviewed from its waveforms (cases L1 to L10), and the changes
+that followed were reviewed once more by a reviewer who had only the
+specification and the changed plan (cases N1 to N6). Each row gives the
+failing case, its severity, the fix and the test or run that covers it, with
+that run's result now. Results are from schematic simulation, in the sign-off
+run of commit 6f3c678 (``signoff run signoff/apc.toml``, CI's clean clone on
+this machine) unless another run is named.
+
+Plan
+----
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +36,7 @@ with that run's result now. Results are from schematic simulation, in the sign-o
        does not shut it.
      - ``core_dc`` at every corner (both overdrives at V_R); ``decision`` at
        every corner
-     - Overdrives 186 mV (NMOS) and 114 mV (PMOS) at ss_cold, the worst corner; decision-point error within -11.5 to +0.4 uA at every corner, rate and zero density
+     - Overdrives 171 mV (NMOS) and 128 mV (PMOS) at ss_cold, the worst corner; decision-point error within -4.84 to +0.86 uA at every corner, rate and zero density
    * - R2
      - A MOS diode and a DB-gated device from 1.62 V cannot carry 540 uA and
        hold A at slow and cold; A sags in each zero and charge is shared at
@@ -40,7 +47,7 @@ with that run's result now. Results are from schematic simulation, in the sign-o
        diode, body on source. A is held at one level whichever switch
        conducts.
      - ``core_dc`` (hold error of A at every corner)
-     - Hold error of A 0.52 mV at worst (ff_hot)
+     - Hold error of A 0.53 mV at worst (ff_hot)
    * - R3
      - ``loop_corners`` scored at a tie: a transistor loop dithering 30 and 31
        and a model dithering 29 and 30 are 2 LSB apart while both are right.
@@ -58,7 +65,7 @@ with that run's result now. Results are from schematic simulation, in the sign-o
        cycles after a synchronised ``pwr_dn`` release.
      - ``logic`` bench (``pwr_dn`` at gap cycles 1, 4 and 7 and mid-burst);
        ``wakeup`` at every corner
-     - Logic bench: 0 failures. Wake-up: mirror settles in 24.8 ns at tt but 33.1 ns at ss_cold, and the first burst decides 94 uA low at tt (211 uA at ss_cold); both rows pending
+     - Logic bench: 0 failures. Wake-up: mirror current within 2 % in 15.4 to 15.9 ns, first burst -7.98 to +0.48 uA at every corner
    * - R5
      - With ``iref`` released in power-down the bench's 540 uA source has
        nowhere to go.
@@ -66,14 +73,14 @@ with that run's result now. Results are from schematic simulation, in the sign-o
      - The bench's reference is switched off by ``pwr_dn``; the macro pulls
        ``iref`` to vssa.
      - ``powerdown`` prints ``iref_pin_mv`` beside ``idd_ua``
-     - 0.64 uA at ff_hot, iref pin at 0.7 uV
+     - 3.50 uA at ff_hot with data toggling at 1 Gb/s; iref pin under 1 uV
    * - R6
      - Nothing limits X upward at code 63, so X passes vdda.
      - Breaks the voltage rule
      - An upper clamp, a PMOS from X to vssa whose gate is one replica Vsg
        below vdda, sinks the excess once X nears vdda.
      - ``overload`` (codes 63 and 0, all ones, 500 Mb/s)
-     - Highest X 6 mV under vdda at ss_cold; at ff_hot the mirror is 2.5 mV short of saturation under the lower clamp at code 0 (pending)
+     - Highest X 6.8 mV under vdda at ss_cold; at ff_hot the mirror is 23.3 mV short of saturation under the lower clamp at code 0 (pending)
    * - R7
      - At 500 Mb/s and zero density 0 the gain is 12.2 mV/uA, so a wide
        straddle drives X into a clamp and biases the interpolation.
@@ -82,7 +89,7 @@ with that run's result now. Results are from schematic simulation, in the sign-o
        point when it falls outside; the working range is V_R +/- 250 mV.
      - ``decision`` prints ``x_swing_mv`` (row ``decision_x_swing``);
        ``core_dc`` reads the clamps across the range
-     - Largest swing of X 82 mV (ff_hot, 500 Mb/s, zero density 0)
+     - Largest swing of X 80 mV (sf, 500 Mb/s, zero density 0)
    * - R8
      - An LVT clamp tied to vdda cannot carry 540 uA before the mirror's
        compliance and leak under 0.12 uA at rest.
@@ -90,7 +97,7 @@ with that run's result now. Results are from schematic simulation, in the sign-o
      - The clamp's gate comes from a replica of the clamp on a level set above
        the mirror's compliance; its drain is on vdda.
      - ``core_dc`` (clamp current at rest and at V_R - 250 mV)
-     - Not met: the clamp passes 1.5 uA at rest and 720 uA at V_R - 250 mV at ss_cold (pending)
+     - Not met: the clamp passes 0.33 uA at rest and 439 uA at V_R - 250 mV at ss_cold; three attempts are recorded in ``signoff/pending`` (case L3)
    * - R9
      - The data driver was budgeted at 400 uA, but the gate loads need 0.6 to
        0.9 mA at 1 Gb/s.
@@ -98,7 +105,7 @@ with that run's result now. Results are from schematic simulation, in the sign-o
      - S1 sized first; one driver pair drives S1, the compensation switch and
        the DAC pair.
      - ``supply`` at typical
-     - 833 uA at tt
+     - 1406 uA at tt (``supply``)
    * - C1
      - Reset ended 32 ns after each burst, so X and R floated through long
        gaps and the decision point drifted with leakage.
@@ -106,25 +113,28 @@ with that run's result now. Results are from schematic simulation, in the sign-o
      - The counter holds ``rst_int`` and ``smp`` high whenever no burst runs
        and releases the node on ``burst_en``, two cycles before the first bit.
      - ``logic`` bench (long idle gaps, too-short gaps)
-     - Logic bench: 0 failures over long idle and too-short gaps. A decision case with a 125 us gap was not simulated in ngspice
+     - Logic bench: 0 failures over long idle and too-short gaps. ``make long-gap`` (not in CI): -5.48 uA at tt and -4.92 uA at ss_cold after 125 us parked (schematic of commit 2581063), against -3.74 and -3.28 uA in steady state (``doc/long_gap.rst``)
    * - C2
      - S1 conducts for a shorter time than the DAC pulse at slow and cold,
        which alone exceeds the limit.
      - Blocks decision_error
      - S1 and the compensation switch form a pair that hands the mirror's
-       current over at the crossing of D and DB, and the DAC pair is driven by
-       the same D and DB nodes, so both hand over at one instant. The driver
-       makes D and DB cross high, so that neither common node dips.
+       current over when D and DB change, and the DAC pair is driven by the
+       same D and DB nodes, so both hand over at one instant. D and DB overlap
+       high, so that neither pair's common node dips.
      - ``decision`` at every corner
-     - Decision-point error within -11.5 to +0.4 uA at every corner; S1 against the DAC pulse within 3.1 ps (``databuf_edges``)
+     - S1 against the DAC pulse within 2.16 ps (``databuf_edges``)
    * - C3
      - The decision figure is read from the node voltage at the strobe, so
        latch kickback and offset escape it.
      - Wrong figure
-     - Not yet fixed: ``decision`` still interpolates to X = R. It prints the
-       latch's decision for both runs beside the figure.
-     - Pending item ``decision_to_trip_point``
-     - Open
+     - ``decision`` finds the latch's own trip voltage in every run by a
+       search of nine strobes, with the real capacitances on X and R, and
+       interpolates the straddling pair to it.
+     - ``decision`` at every corner and in every mismatch sample
+     - Trip voltages 0.52 to 1.65 mV at the corners and -6.0 to +9.7 mV in
+       the mismatch samples; the post script rejects a search that decides all
+       one way or whose final bracket contradicts itself
    * - C4
      - Rows that must hold after extraction sit in a configuration that
        judges schematics.
@@ -133,3 +143,192 @@ with that run's result now. Results are from schematic simulation, in the sign-o
        from the schematic.
      - Pending items ``layout_apc_core`` and ``analog_configuration``
      - Open
+
+First whole circuit
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - L1
+     - At ss_cold the cascode bias and the follower's gate took 30 and 60 ns
+       to rise through 18 uA branches; M1's diode loop stayed open until the
+       cascode bias was up, ``iref`` rose to 2 V, and R was sampled while Y, A
+       and the follower's gate still moved.
+     - Blocks wakeup_time and wakeup_decision
+     - ``ncas`` is parked on the keeper level with its diode opened at the
+       foot, so the input cascode conducts at release; the PMOS master runs at
+       three unit copies; the follower gate's hold capacitor returns to a node
+       lifted to vdda at release.
+     - ``startup`` (own row ``startup_settle``) and ``wakeup`` at every corner
+     - Every bias node within 2 mV in 23.0 to 23.4 ns; mirror current within 2 % in 15.4 to 15.9 ns; first burst -7.98 to +0.48 uA
+   * - L2
+     - Neither switch conducted at the D/DB crossing, so A dipped 120 to
+       200 mV at every 1 Gb/s edge, and the follower's current stepped from
+       594 to 54 uA, so Y moved 160 mV.
+     - Threatens decision_error once drawn
+     - D and DB overlap high, and each switch's PMOS gate comes from a local
+       inverter on its NMOS gate line, so the hand-over is make-before-break
+       for S1, the compensation switch and the DAC pair. A follower load draws
+       the mirror's current from Y while S1 conducts; an 8 pF capacitor on Y
+       takes the edge charge.
+     - ``decision`` at every corner, own rows ``decision_hold_transient``,
+       ``decision_dip``, ``decision_cascode_margin``; ``dac_edges`` (own row
+       ``dac_sum_dip``)
+     - A's dip 2.8 to 28.6 mV; A in zeros against ones -1.6 to +3.6 mV; cascode margin at least 392 mV
+   * - L3
+     - At ss_cold the mirror's margin and the lower clamp's leakage rows cannot
+       both hold with the clamp level where it is.
+     - Blocks two own rows
+     - Three attempts on the cascode bias and the clamp level are recorded in
+       ``signoff/pending``; the upper clamp's diode was resized and now holds
+       its row.
+     - ``core_dc``, ``overload`` at every corner
+     - Upper clamp 0.119 uA at sf, met; the lower clamp's rows and the clamped mirror margin stay pending
+   * - L4
+     - The bench's reference was a behavioural source on 3.3 V, so ``iref``
+       could rise above vdda at wake-up.
+     - Wrong figure
+     - The bench's reference is a PMOS mirror on its own supply at vdda's
+       level, switched off by ``pwr_dn``. It delivers 507 to 562 uA over the
+       corners, as a plain on-chip mirror would; every figure is referred to
+       the measured pin current.
+     - ``wakeup``, ``startup``, ``powerdown``
+     - As L1
+   * - L5
+     - CI took 171 CPU-minutes, about 90 minutes on two cores.
+     - Blocks landing later
+     - Mirror legs and DAC bits as multi-finger devices (80 devices in place of
+       330), shorter decision windows, in-run moves of the straddle, a 200 ps
+       largest step, power-down read from a settled state, and ngspice's
+       default trtol in the loop benches.
+     - CI's wall and CPU time
+     - CITIME
+   * - L6
+     - Benches read ``@m`` probes inside the core, which extraction renumbers.
+     - Crash once drawn
+     - ``decision``, ``wakeup`` and ``startup`` read nets and bench-side
+       currents; the decision bench reads the cascode's saturation voltage
+       from a bench-side replica on the same nets. ``core_dc``'s clamp
+       currents are the forcing source's current. ``core_dc``'s overdrives and
+       margins and ``overload``'s margin still read device probes, and their
+       decks say so.
+     - Decks' header comments
+     - Partly done: ``core_dc`` and ``overload`` need ``--schematic`` once the
+       core is drawn
+   * - L7
+     - ``make loop`` started six loops, one of which hung, and printed bits as
+       voltages.
+     - Main job broken
+     - ``scripts/loop.py`` checks the case, runs one loop and prints each
+       burst's code as it comes.
+     - ``make loop`` on a fresh clone; ``tests/test_make_loop.py`` in CI
+     - One loop with its codes printed as they come and exit 0 on this machine during the change (before the final follower load); the CI test passes
+   * - L8
+     - Nothing held D and DB in power-down, and the counter clocks every flop
+       on every cycle.
+     - Wrong scope for powerdown_current
+     - ``pwr_dn`` gates the data driver's input. The counter's clock must be
+       stopped at its source in power-down; the flow's power report gives its
+       current.
+     - ``powerdown`` with data toggling at 1 Gb/s (own rows
+       ``powerdown_d_parked``, ``powerdown_db_parked``); ``flow``
+     - 3.50 uA at ff_hot with data toggling at 1 Gb/s; iref pin under 1 uV; counter 299 uA with the clock running at typical and
+       0.94 uA of leakage (``flow``)
+   * - L9
+     - The wake-up figure was referred to a laser current read before
+       power-down, the park lasted 100 ns, and the keeper divider was 1:2
+       against the active 4:3.
+     - Wrong figure
+     - Each wake-up run starts from the settled power-down state and refers
+       the flip point to the ``iref`` pin current and to that burst's own
+       monitor amplitude. The keeper copies the active divider in kind.
+     - ``wakeup``; ``startup`` (own row ``startup_keeper_offset``)
+     - First burst -7.98 to +0.48 uA; keeper -14.4 to +25.6 mV from V_R, pending at ss_cold
+   * - L10
+     - The mirror's source drop is not extracted.
+     - Threatens decision_error after layout
+     - Belongs to the drawn core.
+     - Layout script
+     - Not built: the core is not drawn yet
+
+Changed plan
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - N1
+     - At release ``ncas`` falls to about 0.55 to 0.66 V before the PMOS
+       master conducts, so the input cascode shuts, ``iref`` overshoots and M2
+       sinks up to 1.6 mA for about 2 ns, which drags Y, X and R down by 83 to
+       117 mV. X is then still a few mV from its final level when ``rst_int``
+       falls. The first burst decides 1.8 to 8.5 uA away from a burst released
+       200 ns later (reviewer's run on the bias before its current was cut).
+     - Wrong figure for wakeup_decision; the row still holds
+     - Not fixed. The next step is to hold the diode's foot open until the
+       master conducts, or to bias the input cascode from the input itself;
+       ``startup`` should also print the lowest ``ncas`` and X and Y at
+       ``rst_int``.
+     - ``wakeup`` at every corner
+     - Open; on the pending list as ``review_release_transient``
+   * - N2
+     - While D and DB overlap, X and Y are tied through both switches, so X
+       loses about 2.8 % of its distance from Y in each pattern period. The
+       decision slope at 1 Gb/s, zero density 0.5, tt is 1.26 mV/uA against
+       3.05 in the plan, so every voltage error at the strobe costs about 2.4
+       times the current the budget assumed.
+     - Wrong budget; shrinks mismatch margin
+     - Not fixed. A shorter overlap, or a Y that tracks X, would cut the
+       exchange; the per-burst model needs an X to Y leak term.
+     - ``decision`` (slope printed as ``slope_mv_per_ua``), mismatch rows
+     - Mismatch sigma 3.66 uA at tt and 2.84 uA at ss_cold; on the pending list as ``review_overlap_gain``
+   * - N3
+     - The follower load fed from vdda in zeros costs 304 uA, and the active
+       current reads 1718 uA.
+     - Blocks active_current
+     - The follower's bleed is gone (1665 uA). Switching the load's cascode
+       onto ``ncas`` kicked ``ncas`` at each one (-11.7 uA at ss_cold), and
+       switching it at its drain, unfed in zeros, disturbed the mirror's gate
+       line (the loop settled 2 LSB off and the first burst after wake-up
+       decided +35 to +56 uA, in the sign-off run of commit 6f3c678). Both
+       were taken back.
+     - ``supply`` at tt
+     - 1665 uA; on the pending list after three attempts
+   * - N4
+     - A ``pwr_dn`` pulse shorter than a clock period cuts the biases but is
+       never seen by the counter, which then counts on a disturbed burst.
+     - Minor
+     - The counter document states a minimum ``pwr_dn`` pulse of one clock
+       period plus setup.
+     - ``doc/apc_ctrl.rst``, section Power-down and reset
+     - Stated; no bench covers it
+   * - N5
+     - A's upward spikes at the edges (about 40 mV for 100 ps at sf) are read
+       by no row.
+     - Minor
+     - Not fixed.
+     - None yet
+     - Open; on the pending list as ``review_a_spikes``
+   * - N6
+     - The bench's reference is not 540 uA at every corner.
+     - Minor
+     - Kept: it stands for a plain on-chip mirror, and every figure is
+       referred to the measured pin current. Raising it to 576 uA at ss_cold
+       moved ``core_dc`` by 6 mV or less (reviewer's run).
+     - ``decision`` prints ``decision_iref_ua``
+     - 507 to 562 uA

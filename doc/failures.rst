@@ -44,15 +44,19 @@ Follower current stepping at every edge
    (+9 to +17 uA at tt); an 8 pF capacitor on Y and a load switch on the
    compensation PMOS's gate fixed it.
 
-Follower load fed from vdda
-   The first follower load was fed from vdda in zeros, so that its node never
-   fell, and it held A within 3 to 8 mV between ones and zeros. It cost 304 uA,
-   and ``supply`` read 1718 uA against 1.5 mA. The load's cascode switched on
-   ``ncas`` was tried next: its gate charge kicked ``ncas`` by about 40 mV at
-   each one, and the decision point moved to -11.7 uA at ss_cold. The load is
-   now switched at its drain and unfed in zeros (1406 uA), and A's level in
-   zeros sits 9 to 20 mV above its level in ones; that own row is on the
-   pending list.
+Follower load and the active current
+   The follower load is fed from vdda in zeros, so that its node never falls,
+   and it holds A within a few mV between ones and zeros. It costs 304 uA, and
+   ``supply`` read 1718 uA against 1.5 mA. Removing the follower's bleed,
+   which the load makes redundant, brought it to 1665 uA. Two ways to save the
+   rest were tried and taken back. The load's cascode switched onto ``ncas``
+   kicked ``ncas`` by about 40 mV at each one and moved the decision point to
+   -11.7 uA at ss_cold. The load switched at its drain and left unfed in zeros
+   read 1406 uA, but its gate sits on ``iref``, and its channel swung between
+   triode and saturation at every bit: in the sign-off run of commit 6f3c678
+   the loop settled at codes 31 and 32 and the first burst after wake-up
+   decided +35 to +56 uA, while the decision bench, which refers its currents
+   to operating points, did not see it. The row is pending.
 
 Ringing on Y
    With the follower gate's hold capacitor lifted for start-up, the follower's
@@ -234,3 +238,10 @@ Power-down read after a long settle
    ``powerdown`` ran 2 us of data at 1 Gb/s to let the parked nodes settle,
    which took 4.7 CPU-minutes. It now starts from the operating point with
    ``pwr_dn`` high and averages 40 ns; both read 3.494 uA at ff_hot.
+
+Loop benches at the default trtol
+   XSPICE cuts trtol to 1 when a circuit holds code models, and the loop
+   benches' co-simulation does. Setting ``xtrtol`` back to 7 saved a third of
+   their CPU, but the loop at 1 Gb/s and zero density 0.75 then settled at
+   codes 31 and 32 (sign-off run of commit 9c1e67d). The loop benches run at
+   trtol 1 again.
