@@ -8,7 +8,7 @@ that followed were reviewed once more by a reviewer who had only the
 specification and the changed plan (cases N1 to N6). Each row gives the
 failing case, its severity, the fix and the test or run that covers it, with
 that run's result now. Results are from schematic simulation, in the sign-off
-run of commit 6f3c678 (``signoff run signoff/apc.toml``, CI's clean clone on
+run of commit 86d5687 (``signoff run signoff/apc.toml``, CI's clean clone on
 this machine) unless another run is named.
 
 Plan
@@ -210,7 +210,8 @@ First whole circuit
        largest step, power-down read from a settled state, and ngspice's
        default trtol in the loop benches.
      - CI's wall and CPU time
-     - CITIME
+     - 24.5 min on 8 cores and 183 CPU-minutes in the sign-off run of commit
+       86d5687, against 100; listed as ``ci_time``
    * - L6
      - Benches read ``@m`` probes inside the core, which extraction renumbers.
      - Crash once drawn

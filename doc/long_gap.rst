@@ -15,7 +15,7 @@ You run it as::
 
 Results at 1 Gb/s and zero density 0.5, on the schematic of commit 2581063,
 beside the steady-state figure of the decision bench for the same schematic
-in the sign-off run of commit 9c1e67d:
+in the sign-off run of commit 86d5687:
 
 ======= ===================== ======================
 Corner  After 125 us parked   Steady state
