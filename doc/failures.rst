@@ -23,10 +23,10 @@ Dummy sink left floating during zeros
    A dummy mirror output kept the follower's current constant through a
    D-gated switch. During zeros nothing fed the dummy's node, which fell to
    ground; each one then pulled Y down to 0.45 V and the follower's gate with
-   it. The dummy switch was dropped. A bleed of one tenth of the reference now
-   flows from Y at all times, which keeps the follower conducting through ones
-   with a step of its source voltage small enough that the decision point
-   moved by under 1 uA.
+   it. The dummy switch was dropped for a bleed of one tenth of the reference
+   from Y, which kept the follower conducting through ones. The follower load
+   that later replaced the bleed is fed from vdda in zeros, so its node never
+   falls.
 
 No switch at the D/DB crossing
    At every 1 Gb/s edge A dipped by 120 mV at tt and 200 mV at ss_cold for
