@@ -3,7 +3,7 @@
 import math
 import sys
 
-from . import results
+from . import decision, results
 
 NAMES = ("wake_amplitude_ua", "wake_iref_ua", "wake_diff_mv")
 
@@ -35,16 +35,12 @@ def last_pair(found):
 def figures(found):
     """first_error_ua: monitor amplitude at which X - R crosses zero, less the iref pin current."""
     (amplitude_a, iref_a, diff_a), (amplitude_b, iref_b, diff_b) = last_pair(found)
-    if amplitude_a == amplitude_b:
-        raise ValueError("the two runs have the same monitor amplitude")
     if min(amplitude_a, amplitude_b, iref_a, iref_b) <= 0:
         raise ValueError("monitor amplitude and iref current must be positive")
-    slope = (diff_a - diff_b) / (amplitude_a - amplitude_b)
-    if slope <= 0:
-        raise ValueError(f"X - R does not rise with monitor current (slope {slope:g} mV/uA)")
 
     # Straight line through the two runs, referred to the pin current of both
-    flip = amplitude_a - diff_a / slope
+    flip = decision.crossing(amplitude_a, diff_a, amplitude_b, diff_b)
+    slope = (diff_a - diff_b) / (amplitude_a - amplitude_b)
     reference = (iref_a + iref_b) / 2
     inside = int(min(amplitude_a, amplitude_b) <= flip <= max(amplitude_a, amplitude_b))
     return {"first_error_ua": flip - reference, "first_flip_ua": flip, "first_iref_ua": reference,

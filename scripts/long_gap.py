@@ -6,12 +6,11 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from apc import decision, results  # noqa: E402
+from apc import decision, limits, results  # noqa: E402
 
 DECK = ROOT / "benches/decision.sp"
 OUT = ROOT / "build/long_gap"
@@ -91,12 +90,6 @@ def deck_text(text, park, rate, zero_density, nbits=64):
     return text
 
 
-def corners():
-    """Corner names of the specification."""
-    with open(ROOT / "signoff/apc.limits.toml", "rb") as stream:
-        return [corner["name"] for corner in tomllib.load(stream).get("corner", [])]
-
-
 def configuration(deck):
     return "\n".join(['include = "signoff/apc.toml"', "", "[[bench]]", 'name = "long_gap"',
                       f'deck = "{deck.relative_to(ROOT)}"', 'post = "python3 -m apc.decision"', ""])
@@ -111,7 +104,7 @@ def main():
     args = parser.parse_args()
     if args.rate not in RATES or args.zd not in ZERO_DENSITIES or args.park <= 0:
         sys.exit(f"long gap: rate must be 5e8 or 1e9, zero density one of {ZERO_DENSITIES}, and the gap positive")
-    known = corners()
+    known = limits.corners()
     if args.corner not in known:
         sys.exit(f"long gap: there is no corner {args.corner!r}; choose one of {', '.join(known)}")
 

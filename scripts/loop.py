@@ -7,24 +7,16 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from apc import results  # noqa: E402
+from apc import limits, results  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff/apc.limits.toml"
 RATES = {5e8: "500 Mb/s", 1e9: "1 Gb/s"}
 ZERO_DENSITIES = (0, 0.25, 0.5, 0.75)
 CODE_LINE = re.compile(r"^loop_code_burst(\d+)\s*=\s*(\S+)", re.M)
 REPORT_EVERY = 30
-
-
-def corners():
-    """Corner names of the specification."""
-    with open(LIMITS, "rb") as stream:
-        return [corner["name"] for corner in tomllib.load(stream).get("corner", [])]
 
 
 def number(text, what):
@@ -71,7 +63,7 @@ def main():
     parser.add_argument("--zd", default="0.5")
     args = parser.parse_args()
     try:
-        corner, rate, zero_density = case(args.corner, args.rate, args.zd, corners())
+        corner, rate, zero_density = case(args.corner, args.rate, args.zd, limits.corners())
     except ValueError as error:
         sys.exit(f"loop: {error}")
 

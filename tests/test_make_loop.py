@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from apc import limits
+
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("loop_script", ROOT / "scripts/loop.py")
 loop_script = importlib.util.module_from_spec(SPEC)
@@ -30,7 +32,7 @@ def test_default_target_is_one_valid_case():
     given = arguments(planned())
     print("make loop runs:", given)
     assert given == {"--corner": "tt", "--rate": "1e9", "--zd": "0.5"}
-    assert loop_script.case(given["--corner"], given["--rate"], given["--zd"], loop_script.corners()) == ("tt", 1e9, 0.5)
+    assert loop_script.case(given["--corner"], given["--rate"], given["--zd"], limits.corners()) == ("tt", 1e9, 0.5)
 
 
 def test_settings_reach_the_script():
@@ -47,7 +49,7 @@ def test_command_has_one_at_for_each_parameter():
 
 
 def test_every_corner_of_the_specification_is_known():
-    assert {"tt", "ss_cold", "ff_hot", "sf", "fs"} <= set(loop_script.corners())
+    assert {"tt", "ss_cold", "ff_hot", "sf", "fs"} <= set(limits.corners())
 
 
 @pytest.mark.parametrize("corner, rate, density", [
@@ -60,7 +62,7 @@ def test_every_corner_of_the_specification_is_known():
 ])
 def test_bad_case_is_refused(corner, rate, density):
     with pytest.raises(ValueError):
-        loop_script.case(corner, rate, density, loop_script.corners())
+        loop_script.case(corner, rate, density, limits.corners())
 
 
 def test_bad_corner_exits_at_once():
