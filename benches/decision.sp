@@ -8,6 +8,7 @@
 * burst at the pair moved onto the point; otherwise it stops after the second.
 .include ../circuits/apc_analog.sp
 .include lib/laser.sp
+.option klu
 
 .param rate=1e9 zd=0.5 nbits=64 center=0 step=6
 .param tbit={1/rate}
@@ -112,11 +113,12 @@ Xsmpdrive smpideal smp vddd vssa digital_driver
 Xstrobedrive strobeideal strobe vddd vssa digital_driver
 Vpwrdn pwr_dn 0 0
 
-* Code 30 from static kit drivers
-* One inv_4 holds the high bits and one the low bits: the code does not move,
-* so six drivers would only add devices to every time step.
-Xcodehigh vssa vssa vssa vddd vddd codehigh sky130_fd_sc_hd__inv_4
-Xcodelow vddd vssa vssa vddd vddd codelow sky130_fd_sc_hd__inv_4
+* Code 30
+* The code does not move, so each bit is held through 1.5 kohm, about the
+* output resistance of the counter's buf_2 at rest, in place of a driver
+* whose transistors would add to every time step.
+Rcodehigh vddd codehigh 1.5k
+Rcodelow vssa codelow 1.5k
 
 * Macro, with the counter's input as the load on dec
 Xapc vdda vssa iref mon datain iout ioutb codelow codehigh codehigh codehigh codehigh codelow strobe rst_int smp pwr_dn dec apc_analog

@@ -23,15 +23,11 @@ XMsrp rest smp_bar r vdda sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 a
 Cx x 0 10.5p
 XCr r vssa sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 
-* digital drive for smp and strobe: bridges with 50 ps edges into kit inverters
-* The PWL sources only time the digital events, so give them 1 ps steps, because
-* slow PWL ramps into the adc bridge stall the time step at their corners.
-Vsmp_in smp_in 0 pwl(0 0 19n 0 19.001n 1 31n 1 31.001n 0 51n 0 51.001n 1)
-Vstrobe_in strobe_in 0 pwl(0 1 24n 1 24.001n 0 28n 0 28.001n 1 56n 1 56.001n 0 60n 0 60.001n 1)
-Aadc [smp_in strobe_in] [smp_dig strobe_dig] to_digital
-.model to_digital adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n)
-Adac [smp_dig strobe_dig] [smp_drive strobe_drive] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+* digital drive for smp and strobe: 50 ps edges into kit inverters
+* Plain sources, not bridges: an XSPICE bridge in the deck holds every time
+* step to a truncation tolerance of 1 and triples the run time.
+Vsmp_drive smp_drive 0 pwl(0 0 20n 0 20.05n {vdd} 32n {vdd} 32.05n 0 52n 0 52.05n {vdd})
+Vstrobe_drive strobe_drive 0 pwl(0 {vdd} 25n {vdd} 25.05n 0 29n 0 29.05n {vdd} 57n {vdd} 57.05n 0 61n 0 61.05n {vdd})
 Xsmpinv smp_drive vssa vssa vdda vdda smp sky130_fd_sc_hd__inv_2
 Xsmpbar smp vssa vssa vdda vdda smp_bar sky130_fd_sc_hd__inv_2
 Xstrobeinv strobe_drive vssa vssa vdda vdda strobe sky130_fd_sc_hd__inv_2

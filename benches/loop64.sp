@@ -6,6 +6,7 @@
 .include lib/laser.sp
 .include lib/ctrl.sp
 .include lib/burst.sp
+.option klu
 .param nbits=64
 
 * Reference, laser and photodiode

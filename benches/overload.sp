@@ -8,6 +8,7 @@
 * a figure of the schematic only.
 .include ../circuits/apc_analog.sp
 .include lib/laser.sp
+.option klu
 
 .param rate=5e8 nbits=64 edge=50p
 .param tbit={1/rate}
@@ -41,14 +42,10 @@ Xstrobedrive strobeideal strobe vddd vssa digital_driver
 
 * Code 63 in the first burst, 0 in the second
 Vcode codeideal 0 pwl(0 {vdd} {end1+16n} {vdd} {end1+16n+edge} 0)
-Xc5 codeideal code5 vddd vssa digital_driver
-Xc4 codeideal code4 vddd vssa digital_driver
-Xc3 codeideal code3 vddd vssa digital_driver
-Xc2 codeideal code2 vddd vssa digital_driver
-Xc1 codeideal code1 vddd vssa digital_driver
-Xc0 codeideal code0 vddd vssa digital_driver
+* One driver for all six bits, since they move together between the bursts
+Xcodedrive codeideal code vddd vssa digital_driver
 
-Xapc vdda vssa iref mon datain iout ioutb code5 code4 code3 code2 code1 code0 strobe rst_int smp pwr_dn dec apc_analog
+Xapc vdda vssa iref mon datain iout ioutb code code code code code code strobe rst_int smp pwr_dn dec apc_analog
 Xload dec vssa vssa vddd vddd decb sky130_fd_sc_hd__inv_1
 
 .csparam from1={start1} to1={end1+4n} from2={start2} to2={end2+4n} tstop={tstop} supply={vdd}

@@ -7,6 +7,7 @@
 * reference leaves it.
 .include ../circuits/apc_analog.sp
 .include lib/laser.sp
+.option klu
 
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vdd}
@@ -14,8 +15,6 @@ Vvssa vssa 0 0
 Vlaser vlaser 0 1.2
 Vpd vpd 0 {vdd}
 Vrefsupply refsupply 0 {vdd}
-Vhigh high 0 {vdd}
-Vlow low 0 0
 Vpwrdn pwrdnideal 0 {vdd}
 Xpwrdrive pwrdnideal pwr_dn vddd vssa digital_driver
 * Reference on its own supply, so its leakage is not counted
@@ -25,16 +24,10 @@ Xlaser iout ioutb mon gain vlaser vpd laser_monitor
 * Data at 1 Gb/s, 1010, through the kit driver
 Vdataideal dataideal 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
 Xdata dataideal datain vddd vssa digital_driver
-Xstrobe low strobe vddd vssa digital_driver
-Xrst high rst_int vddd vssa digital_driver
-Xsmp high smp vddd vssa digital_driver
-Xc5 low code5 vddd vssa digital_driver
-Xc4 high code4 vddd vssa digital_driver
-Xc3 high code3 vddd vssa digital_driver
-Xc2 high code2 vddd vssa digital_driver
-Xc1 high code1 vddd vssa digital_driver
-Xc0 low code0 vddd vssa digital_driver
-Xapc vdda vssa iref mon datain iout ioutb code5 code4 code3 code2 code1 code0 strobe rst_int smp pwr_dn dec apc_analog
+* Static pins, held through about the output resistance of the counter's buf_2
+Rparkedhigh vddd parkedhigh 1.5k
+Rparkedlow vssa parkedlow 1.5k
+Xapc vdda vssa iref mon datain iout ioutb parkedlow parkedhigh parkedhigh parkedhigh parkedhigh parkedlow parkedlow parkedhigh parkedhigh pwr_dn dec apc_analog
 Xload dec vssa vssa vddd vddd decb sky130_fd_sc_hd__inv_1
 
 .tran 100p 60n

@@ -7,6 +7,7 @@
 * on X once the biases have settled.
 .include ../circuits/apc_analog.sp
 .include lib/laser.sp
+.option klu
 
 .param release=2n tstop={release+100n}
 
@@ -24,23 +25,14 @@ Vgain gain 0 1
 Xlaser iout ioutb mon gain vlaser vpd laser_monitor
 
 * Control parked, pwr_dn released once
-Vhigh high 0 {vdd}
-Vlow low 0 0
 Vpwrdn pwrdnideal 0 pwl(0 {vdd} {release} {vdd} {release+50p} 0)
 Xpwrdrive pwrdnideal pwr_dn vddd vssa digital_driver
-Xdata low datain vddd vssa digital_driver
-Xstrobe low strobe vddd vssa digital_driver
-Xrst high rst_int vddd vssa digital_driver
-Xsmp high smp vddd vssa digital_driver
-Xc5 low code5 vddd vssa digital_driver
-Xc4 high code4 vddd vssa digital_driver
-Xc3 high code3 vddd vssa digital_driver
-Xc2 high code2 vddd vssa digital_driver
-Xc1 high code1 vddd vssa digital_driver
-Xc0 low code0 vddd vssa digital_driver
+* Static pins, held through about the output resistance of the counter's buf_2
+Rparkedhigh vddd parkedhigh 1.5k
+Rparkedlow vssa parkedlow 1.5k
 
 * Macro, with the counter's input as the load on dec
-Xapc vdda vssa iref mon datain iout ioutb code5 code4 code3 code2 code1 code0 strobe rst_int smp pwr_dn dec apc_analog
+Xapc vdda vssa iref mon parkedlow iout ioutb parkedlow parkedhigh parkedhigh parkedhigh parkedhigh parkedlow parkedlow parkedhigh parkedhigh pwr_dn dec apc_analog
 Xload dec vssa vssa vddd vddd decb sky130_fd_sc_hd__inv_1
 
 .csparam tstop={tstop} supply={vdd}

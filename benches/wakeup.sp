@@ -11,6 +11,7 @@
 * reads only nets and bench-side currents and runs on an extracted core.
 .include ../circuits/apc_analog.sp
 .include lib/laser.sp
+.option klu
 
 .param rate=1e9 zd=0.5 nbits=64 offset=6 step=6
 .param tbit={1/rate}
@@ -52,18 +53,12 @@ Xrstdrive rstideal rst_int vddd vssa digital_driver
 Xsmpdrive smpideal smp vddd vssa digital_driver
 Xstrobedrive strobeideal strobe vddd vssa digital_driver
 
-* Code 30 from static kit drivers
-Vone one 0 {vdd}
-Vzero zero 0 0
-Xc5 zero code5 vddd vssa digital_driver
-Xc4 one code4 vddd vssa digital_driver
-Xc3 one code3 vddd vssa digital_driver
-Xc2 one code2 vddd vssa digital_driver
-Xc1 one code1 vddd vssa digital_driver
-Xc0 zero code0 vddd vssa digital_driver
+* Code 30, held through about the output resistance of the counter's buf_2
+Rcodehigh vddd codehigh 1.5k
+Rcodelow vssa codelow 1.5k
 
 * Macro, with the counter's input as the load on dec
-Xapc vdda vssa iref mon datain iout ioutb code5 code4 code3 code2 code1 code0 strobe rst_int smp pwr_dn dec apc_analog
+Xapc vdda vssa iref mon datain iout ioutb codelow codehigh codehigh codehigh codehigh codelow strobe rst_int smp pwr_dn dec apc_analog
 Xload dec vssa vssa vddd vddd decb sky130_fd_sc_hd__inv_1
 
 .csparam tstop={tstop} release={release} start={start} end={end} tstrobe={end+4n} tdecision={end+7n}

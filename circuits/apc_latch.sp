@@ -1,6 +1,15 @@
 * StrongARM latch
 .subckt apc_latch x r strobe dec vdda vssa
 
+* strobe buffer
+* The trip point moves with the strobe's edge, because r's share of the input
+* pair's kickback lands during the decision: 18 mV at tt with the flow's buf_2
+* on the pin. Two local stages set the edge, whatever drives the pin.
+XMsb1n strobe_bar strobe vssa vssa sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=2 ad=0.1885 as=0.377 pd=1.88 ps=3.76 $ as the kit's inv_2, a light load on the pin
+XMsb1p strobe_bar strobe vdda vdda sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as the kit's inv_2
+XMsb2n strobe_local strobe_bar vssa vssa sky130_fd_pr__nfet_01v8 W=2.6 L=0.15 nf=4 ad=0.377 as=0.5655 pd=3.76 ps=5.64 $ as the kit's inv_4: the edge the kickback dummies are set on
+XMsb2p strobe_local strobe_bar vdda vdda sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ as the kit's inv_4
+
 * input pair
 XMinx drain_x x tail vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=0.375 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3 um2 for offset, wide for low common mode
 XMinr drain_r r tail vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=0.375 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3 um2 for offset, wide for low common mode
@@ -10,11 +19,11 @@ XMinr drain_r r tail vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=0.375 nf=1 ad=2.32 a
 * only 2 pF against 10.5 pF on x, so equal charges would shift the trip point. Each
 * dummy holds a channel under its input while strobe is low and returns that charge
 * as strobe rises, tracking the input pair across corners.
-XMdumx strobe x strobe vssa sky130_fd_pr__nfet_01v8_lvt W=4 L=0.375 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the input channel, set on the trip point
-XMdumr strobe r strobe vssa sky130_fd_pr__nfet_01v8_lvt W=4 L=0.375 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the input channel, set on the trip point
+XMdumx strobe_local x strobe_local vssa sky130_fd_pr__nfet_01v8_lvt W=4 L=0.375 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the input channel, set on the trip point
+XMdumr strobe_local r strobe_local vssa sky130_fd_pr__nfet_01v8_lvt W=4 L=0.375 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the input channel, set on the trip point
 
 * clocked tail
-XMtail tail strobe vssa vssa sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ keeps the tail near vssa
+XMtail tail strobe_local vssa vssa sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ keeps the tail near vssa
 
 * cross-coupled pair
 XMnx out_x out_r drain_x vssa sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration at ss_cold
@@ -23,10 +32,10 @@ XMpx out_x out_r vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.
 XMpr out_r out_x vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration at ss_cold
 
 * precharge
-XMresx out_x strobe vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset within the low phase
-XMresr out_r strobe vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset within the low phase
-XMresdx drain_x strobe vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset within the low phase
-XMresdr drain_r strobe vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset within the low phase
+XMresx out_x strobe_local vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset within the low phase
+XMresr out_r strobe_local vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset within the low phase
+XMresdx drain_x strobe_local vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset within the low phase
+XMresdr drain_r strobe_local vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset within the low phase
 
 * output buffers
 * The SR latch loads out_x and out_r through these inverters, because its own input

@@ -1,5 +1,5 @@
 * Burst stimulus for the loop benches
-* Clock edges fall at 2 ns + k x 4 ns. Each burst is released at an edge
+* The clock rises at 2 ns + k x 4 ns. Each burst is released at an edge
 * (burst_en rises 2 ns before it), data starts two cycles later, and burst_en
 * falls 2 ns after the last bit, so the strobe comes one cycle after the burst.
 * The next release is eight cycles after the last bit.
@@ -20,16 +20,13 @@ Vlaser vlaser 0 1.2
 Vpd vpd 0 {vdd}
 Vsupply vsupply 0 {vdd}
 
-* Clock and reset
-Vclock clock 0 pulse(0 {vdd} {2n-edge/2} {edge} {edge} {2n-edge} 4n)
-Vreset resetn 0 pwl(0 0 10n 0 {10n+edge} {vdd})
+* Clock, reset and burst window, read by the counter as events
+Vclock clk 0 pulse(0 {vdd} {2n-edge/2} {edge} {edge} {2n-edge} 4n)
+Vreset rst_n 0 pwl(0 0 10n 0 {10n+edge} {vdd})
+Vburst burst_en 0 pwl(0 0 {release0-2n} 0 {release0-2n+edge} {vdd} {end0+2n} {vdd} {end0+2n+edge} 0 {release0-2n+tburst} 0) r={release0-2n}
 
-* Burst window and data
-Vburst burstideal 0 pwl(0 0 {release0-2n} 0 {release0-2n+edge} {vdd} {end0+2n} {vdd} {end0+2n+edge} 0 {release0-2n+tburst} 0) r={release0-2n}
+* Data
 Vwindow window 0 pwl(0 0 {start0-2*edge} 0 {start0-edge} 1 {end0+edge} 1 {end0+2*edge} 0 {start0-2*edge+tburst} 0) r={start0-2*edge}
 Vpattern pattern 0 pwl(0 {low} {start0} {low} {start0+edge} {vdd} {start0+high} {vdd} {start0+high+edge} {low} {start0+period} {low}) r={start0}
 Bdata dataideal 0 v={v(pattern)*v(window)}
 Xdatadrive dataideal datain vddd vssa digital_driver
-Xburstdrive burstideal burst_en vddd vssa digital_driver
-Xclockdrive clock clk vddd vssa digital_driver
-Xresetdrive resetn rst_n vddd vssa digital_driver

@@ -2,23 +2,14 @@
 .subckt apc_ctrl_cosim clk rst_n burst_en pwr_dn dec init5 init4 init3 init2 init1 init0
 + strobe rst_int smp code5 code4 code3 code2 code1 code0 vddd vssd
 
-* Input gates
-* Each input that moves passes a pair of inv_1, so the pin sees the gate load
-* of an input buffer and the bridge reads a full-swing edge. The init code is
-* static and goes to the bridge as it is.
-Xin_clk_a     clk           vssd vssd vddd vddd clk_n       sky130_fd_sc_hd__inv_1
-Xin_clk_b     clk_n         vssd vssd vddd vddd clk_in      sky130_fd_sc_hd__inv_1
-Xin_rst_a     rst_n         vssd vssd vddd vddd rst_n_n     sky130_fd_sc_hd__inv_1
-Xin_rst_b     rst_n_n       vssd vssd vddd vddd rst_n_in    sky130_fd_sc_hd__inv_1
-Xin_burst_a   burst_en      vssd vssd vddd vddd burst_en_n  sky130_fd_sc_hd__inv_1
-Xin_burst_b   burst_en_n    vssd vssd vddd vddd burst_en_in sky130_fd_sc_hd__inv_1
-Xin_pwr_a     pwr_dn        vssd vssd vddd vddd pwr_dn_n    sky130_fd_sc_hd__inv_1
-Xin_pwr_b     pwr_dn_n      vssd vssd vddd vddd pwr_dn_in   sky130_fd_sc_hd__inv_1
+* Input bridges at half supply
+* Only dec comes from a transistor output, so only dec passes a pair of
+* inv_1, which load it as an input buffer would. The bench's clock, reset,
+* burst and power-down sources and the static init code go to the bridge
+* as they are, because the counter reads them as events alone.
 Xin_dec_a     dec           vssd vssd vddd vddd dec_n       sky130_fd_sc_hd__inv_1
 Xin_dec_b     dec_n         vssd vssd vddd vddd dec_in      sky130_fd_sc_hd__inv_1
-
-* Input bridges at half supply
-Ain [%vd(clk_in vssd) %vd(rst_n_in vssd) %vd(burst_en_in vssd) %vd(pwr_dn_in vssd)
+Ain [%vd(clk vssd) %vd(rst_n vssd) %vd(burst_en vssd) %vd(pwr_dn vssd)
 + %vd(dec_in vssd) %vd(init5 vssd) %vd(init4 vssd) %vd(init3 vssd)
 + %vd(init2 vssd) %vd(init1 vssd) %vd(init0 vssd)]
 + [d_clk d_rst_n d_burst_en d_pwr_dn d_dec d_init5 d_init4 d_init3 d_init2 d_init1 d_init0]
@@ -44,22 +35,14 @@ Aout [d_strobe d_rst_int d_smp d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 + t_rise=50p t_fall=50p
 
 * Output drivers
-Xout_strobe_a strobe_level  vssd vssd vddd vddd strobe_n    sky130_fd_sc_hd__inv_2
-Xout_strobe_b strobe_n      vssd vssd vddd vddd strobe      sky130_fd_sc_hd__inv_4
-Xout_rst_a    rst_int_level vssd vssd vddd vddd rst_int_n   sky130_fd_sc_hd__inv_2
-Xout_rst_b    rst_int_n     vssd vssd vddd vddd rst_int     sky130_fd_sc_hd__inv_4
-Xout_smp_a    smp_level     vssd vssd vddd vddd smp_n       sky130_fd_sc_hd__inv_2
-Xout_smp_b    smp_n         vssd vssd vddd vddd smp         sky130_fd_sc_hd__inv_4
-Xout_code5_a  code5_level   vssd vssd vddd vddd code5_n     sky130_fd_sc_hd__inv_2
-Xout_code5_b  code5_n       vssd vssd vddd vddd code5       sky130_fd_sc_hd__inv_4
-Xout_code4_a  code4_level   vssd vssd vddd vddd code4_n     sky130_fd_sc_hd__inv_2
-Xout_code4_b  code4_n       vssd vssd vddd vddd code4       sky130_fd_sc_hd__inv_4
-Xout_code3_a  code3_level   vssd vssd vddd vddd code3_n     sky130_fd_sc_hd__inv_2
-Xout_code3_b  code3_n       vssd vssd vddd vddd code3       sky130_fd_sc_hd__inv_4
-Xout_code2_a  code2_level   vssd vssd vddd vddd code2_n     sky130_fd_sc_hd__inv_2
-Xout_code2_b  code2_n       vssd vssd vddd vddd code2       sky130_fd_sc_hd__inv_4
-Xout_code1_a  code1_level   vssd vssd vddd vddd code1_n     sky130_fd_sc_hd__inv_2
-Xout_code1_b  code1_n       vssd vssd vddd vddd code1       sky130_fd_sc_hd__inv_4
-Xout_code0_a  code0_level   vssd vssd vddd vddd code0_n     sky130_fd_sc_hd__inv_2
-Xout_code0_b  code0_n       vssd vssd vddd vddd code0       sky130_fd_sc_hd__inv_4
+* The kit's buf_2, as in the flow's netlist
+Xout_strobe   strobe_level   vssd vssd vddd vddd strobe   sky130_fd_sc_hd__buf_2
+Xout_rst_int  rst_int_level  vssd vssd vddd vddd rst_int  sky130_fd_sc_hd__buf_2
+Xout_smp      smp_level      vssd vssd vddd vddd smp      sky130_fd_sc_hd__buf_2
+Xout_code5    code5_level    vssd vssd vddd vddd code5    sky130_fd_sc_hd__buf_2
+Xout_code4    code4_level    vssd vssd vddd vddd code4    sky130_fd_sc_hd__buf_2
+Xout_code3    code3_level    vssd vssd vddd vddd code3    sky130_fd_sc_hd__buf_2
+Xout_code2    code2_level    vssd vssd vddd vddd code2    sky130_fd_sc_hd__buf_2
+Xout_code1    code1_level    vssd vssd vddd vddd code1    sky130_fd_sc_hd__buf_2
+Xout_code0    code0_level    vssd vssd vddd vddd code0    sky130_fd_sc_hd__buf_2
 .ends apc_ctrl_cosim

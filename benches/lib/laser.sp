@@ -29,8 +29,10 @@ Rsource iref vssa 10meg
 Csource iref vssa 1p
 .ends
 
-* Digital driver: two kit inverters give real edges and a real source impedance
+* Digital driver
+* The kit's buf_2, the cell that drives the counter's outputs in the flow's
+* netlist, so every digital pin of the macro sees the edge and source
+* impedance that it gets on the chip.
 .subckt digital_driver in out vdd vss
-Xfirst in vss vss vdd vdd mid sky130_fd_sc_hd__inv_2
-Xsecond mid vss vss vdd vdd out sky130_fd_sc_hd__inv_4
+Xbuffer in vss vss vdd vdd out sky130_fd_sc_hd__buf_2
 .ends
