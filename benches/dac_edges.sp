@@ -54,7 +54,7 @@ Xdac code5 code4 code3 code2 code1 code0 dd ddb iout ioutb iref ncas vdda vssa a
 .control
 save i(vsense_out) i(vsense_outb) v(dd) v(ddb) v(xdac.sum)
 echo "dac_edges: transient, 26 ns"
-tran 1p 26n 0 2p
+tran 1p 26n 0 5p
 
 * Fifth one of the pattern, found on dd, which lags data by the driver
 let half_supply = 0.5 * vecmax(v(dd))

@@ -1,7 +1,7 @@
 * Decision-point bench
 * Two 64-bit bursts straddle the decision point: the monitor current is the
 * settled code-30 laser current times (1 + offset / 540 uA), with offsets of
-* center +6 uA and center -6 uA. X - R at each strobe is printed, and the
+* center +12 uA and center -12 uA. X - R at each strobe is printed, and the
 * post script interpolates the point to the latch's own trip voltage, which a
 * search of nine strobes finds in the same run before the bursts. When the
 * point falls outside the pair, the run goes on with a third and a fourth
@@ -10,7 +10,7 @@
 .include lib/laser.sp
 .option klu
 
-.param rate=1e9 zd=0.5 nbits=64 center=0 step=6
+.param rate=1e9 zd=0.5 nbits=64 center=0 step=12
 .param tbit={1/rate}
 .param edge=50p
 .param period={zd==0.5 ? 2*tbit : 4*tbit}

@@ -84,7 +84,7 @@ while step lt steps
   end
   alterparam dv = $&dv_try
   reset
-  tran 5p 62n 0 10p
+  tran 5p 62n 0 20p
   let h = v(half)[0]
   meas tran vx_before find v(x) at=56.9n
   meas tran vr_before find v(r) at=56.9n
@@ -139,7 +139,7 @@ foreach side 1 -1
   alterparam preset = $&preset_try
   alterparam dv = $&dv_try
   reset
-  tran 5p 62n 0 10p
+  tran 5p 62n 0 20p
   let h = v(half)[0]
   meas tran delay trig v(strobe) val=$&h rise=2 targ v(dec) val=$&h cross=1 td=57n
   meas tran dec_read find v(dec) at=60.9n

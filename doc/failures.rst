@@ -160,6 +160,20 @@ Latch leakage
    Regular-threshold PMOS devices in the buffers and the SR latch leaked
    200 nA at ff_hot. HVT devices cut it to 3 nA.
 
+Trip point set by the strobe driver
+   The benches drove ``strobe`` through a kit inv_2 and inv_4, stronger than
+   the buf_2 that drives it in the flow's netlist. With a buf_2 on the pin the
+   latch tripped at -18.4 mV at tt, and three of 30 mismatch samples fell
+   below the trip search's range, because the share of the input pair's
+   kickback that lands on R (2 pF) arrives during a slower decision. The latch
+   now buffers its own strobe through two local stages the size of the kit's
+   inv_2 and inv_4, and trips at +0.49 mV at tt with buf_2 on the pin
+   (``signoff sim signoff/apc.toml decision --corner tt``, schematic). The
+   latch's trip point still follows its strobe edge, so the mismatch of the
+   local stages adds to its offset: the decision-point mismatch rose from a
+   sigma of 3.66 uA to 6.41 uA at tt (sign-off runs of commits 86d5687 and
+   26e456a, schematic), still inside the 8.3 uA goal.
+
 Mirror and DAC
 --------------
 
@@ -238,6 +252,15 @@ Power-down read after a long settle
    ``powerdown`` ran 2 us of data at 1 Gb/s to let the parked nodes settle,
    which took 4.7 CPU-minutes. It now starts from the operating point with
    ``pwr_dn`` high and averages 40 ns; both read 3.494 uA at ff_hot.
+
+Benches slowed by their own stimulus
+   Kit inverter chains on every pin, static ones included, made up a third of
+   the loop benches' devices, and the supply bench ran the co-simulated
+   counter. A single XSPICE bridge in a deck holds its time step to a
+   truncation tolerance of 1, which doubled the time points of a decision run
+   and tripled its CPU time. The pins are now driven by the flow's buf_2,
+   static pins are held through its output resistance, the counter's own
+   inputs are bench events, and the supply and latch benches have no bridges.
 
 Loop benches at the default trtol
    XSPICE cuts trtol to 1 when a circuit holds code models, and the loop

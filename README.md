@@ -51,6 +51,8 @@ The decision is made on one integrating node. The monitor photodiode's own 10 pF
 | `pwr_dn` | input | Power-down: every bias off, D low and DB high whatever `data` does |
 | `dec` | output | Decision, 1 when the monitor current was above the reference |
 
+The benches drive every digital input through the kit's buf_2, the cell that drives the counter's outputs in the flow's netlist, and load `dec` with an inv_1. The latch buffers `strobe` itself, because its trip point follows the strobe's edge.
+
 ## Results
 
 The figures below come from the sign-off run of commit 86d5687 (`signoff run signoff/apc.toml`, the whole of `.ci/run` in a clean clone on this machine). Every figure is from schematic simulation, with junction areas and estimated wire loads; no block is drawn yet. A row marked pending is on `signoff/pending` with its reason.
