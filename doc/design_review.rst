@@ -207,11 +207,18 @@ First whole circuit
      - Blocks landing later
      - Mirror legs and DAC bits as multi-finger devices (80 devices in place of
        330), shorter decision windows, in-run moves of the straddle, a 200 ps
-       largest step, power-down read from a settled state, and ngspice's
-       default trtol in the loop benches.
+       largest step, and power-down read from a settled state. Then the
+       benches' pins driven by one kit buf_2 each, static pins held through a
+       resistor, no XSPICE bridge outside the loop benches, KLU in the
+       transient decks, a wider straddle (12 uA either side), coarser largest
+       steps in the latch and DAC edge benches, and no loop simulated while
+       the model it is scored against is missing.
      - CI's wall and CPU time
-     - 24.5 min on 8 cores and 183 CPU-minutes in the sign-off run of commit
-       86d5687, against 100; listed as ``ci_time``
+     - 24.5 min on 8 cores and 183 CPU-minutes at commit 86d5687; 17.0 min and
+       120 CPU-minutes at commit 26e456a; 12.1 min and 85 CPU-minutes at
+       commit 1eea464, whole ``.ci/run`` in a clean clone. The same single
+       decision run took 33 to 55 s at different hours of one day on this
+       machine, so these figures carry about 25 %.
    * - L6
      - Benches read ``@m`` probes inside the core, which extraction renumbers.
      - Crash once drawn

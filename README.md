@@ -55,19 +55,19 @@ The benches drive every digital input through the kit's buf_2, the cell that dri
 
 ## Results
 
-The figures below come from the sign-off run of commit 86d5687 (`signoff run signoff/apc.toml`, the whole of `.ci/run` in a clean clone on this machine). Every figure is from schematic simulation, with junction areas and estimated wire loads; no block is drawn yet. A row marked pending is on `signoff/pending` with its reason.
+The figures below come from the sign-off run of commit 1eea464 (`signoff run signoff/apc.toml`, the whole of `.ci/run` in a clean clone on this machine). Every figure is from schematic simulation, with junction areas and estimated wire loads; no block is drawn yet. A row marked pending is on `signoff/pending` with its reason.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Decision-point error, 500 Mb/s and 1 Gb/s, zero density 0 to 0.75 | within 15 uA | -4.84 uA (range -4.84 to +0.86) | sf, 1 Gb/s, zero density 0.5 | met |
-| Decision-point mismatch, sigma of 30 samples | 13.3 uA (40 uA at 3 sigma) | 3.66 uA (2.84 uA at ss_cold) | tt | met |
-| Decision-point mismatch goal, sigma | 8.3 uA (25 uA at 3 sigma) | 3.66 uA | tt | met (stretch) |
+| Decision-point error, 500 Mb/s and 1 Gb/s, zero density 0 to 0.75 | within 15 uA | -5.18 uA (range -5.18 to +0.83) | sf, 1 Gb/s, zero density 0.5 | met |
+| Decision-point mismatch, sigma of 30 samples | 13.3 uA (40 uA at 3 sigma) | 6.42 uA (5.55 uA at ss_cold) | tt | met |
+| Decision-point mismatch goal, sigma | 8.3 uA (25 uA at 3 sigma) | 6.42 uA | tt | met (stretch) |
 | Whole loop at typical, 64-bit bursts, from code 26 | 1 LSB from code 30 | 1 LSB (dithers 29 and 30, or 30 and 31 at zero density 0) | all six cases | met |
 | Whole loop at every corner against the model | 1 LSB | not measured | | pending: no model yet |
-| Wake-up, release to mirror current within 2 % | 25 ns | 15.9 ns | ss_cold | met |
-| Decision of the first burst after release | within 15 uA | -7.98 uA (range -7.98 to +0.48) | sf | met |
-| Active supply current, 1 Gb/s, zero density 0.5 | 1500 uA | 1665 uA | tt | pending after three attempts |
-| Power-down current, 1.98 V, 85 C, data toggling | 5 uA | 3.50 uA | ff_hot | met |
+| Wake-up, release to mirror current within 2 % | 25 ns | 16.1 ns | ss_cold | met |
+| Decision of the first burst after release | within 15 uA | -8.72 uA (range -8.72 to +1.77) | sf | met |
+| Active supply current, 1 Gb/s, zero density 0.5 | 1500 uA | 1656 uA | tt | pending after three attempts |
+| Power-down current, 1.98 V, 85 C, data toggling | 5 uA | 3.33 uA | ff_hot | met |
 | Model against transistors | within 5 uA | not measured | | pending: no model yet |
 | Counter bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | met |
 | Counter flow: violations, setup and hold slack with 5 % derate | 0, >= 0, >= 0 | 0, 0.081 ns, 0.137 ns | slow and fast | met |
@@ -79,21 +79,21 @@ The project's own rows, from the same run:
 | S1 overdrives at V_R (NMOS, PMOS) | > 0 | 171 mV, 128 mV | ss_cold | met |
 | Mirror saturation margin, S1 closed and open | 100 mV | 105 mV | ss_cold | met |
 | Hold error of A with S1 open, operating point | within 8 mV | 0.53 mV | ff_hot | met |
-| A in zeros against A in ones, first burst | within 8 mV | 3.6 mV | ss_cold, 1 Gb/s, zero density 0.5 | met |
-| A's lowest point below its level in ones | 50 mV | 28.6 mV | ff_hot, 1 Gb/s, zero density 0.75 | met |
-| Mirror cascode margin at A's lowest point | >= 0 | 392 mV | fs | met |
+| A in zeros against A in ones, first burst | within 8 mV | -2.8 mV | ff_hot, 1 Gb/s, zero density 0.75 | met |
+| A's lowest point below its level in ones | 50 mV | 33.8 mV | ff_hot, 1 Gb/s, zero density 0.5 | met |
+| Mirror cascode margin at A's lowest point | >= 0 | 393 mV | fs | met |
 | Lower clamp current at rest | 0.12 uA | 0.33 uA | ss_cold | pending |
 | Lower clamp current at V_R - 250 mV | 0.12 uA | 439 uA | ss_cold | pending |
 | Upper clamp current at V_R + 250 mV | 0.12 uA | 0.119 uA | sf | met |
 | Mirror margin with the lower clamp carrying the reference | >= 0 | -23.2 mV | ff_hot | pending |
-| Swing of X in the decision cases | 250 mV | 80 mV | sf, 500 Mb/s, zero density 0 | met |
+| Swing of X in the decision cases | 250 mV | 151 mV | ff_hot, 500 Mb/s, zero density 0 | met |
 | Overload at code 63: vdda minus highest X | >= 0 | 6.8 mV | ss_cold | met |
 | Overload at code 0: lowest X, mirror margin | >= 0 | 525 mV, -23.3 mV | sf, ff_hot | mirror margin pending |
-| Latch trip point, delay at 1 mV | within 1 mV, 2 ns | 0.27 mV, 0.77 ns | sf, ss_cold | met |
+| Latch trip point, delay at 1 mV | within 1 mV, 2 ns | 0.34 mV, 0.95 ns | ff_hot, ss_cold | met |
 | Driver overlap above mid-supply, S1 against DAC pulse | >= 100 mV, within 5 ps | 758 mV, 2.16 ps | ss_cold | met |
 | DAC pair's common node at the hand-over | 100 mV | 55 mV | sf | met |
 | D and DB parked in power-down, data toggling | within 100 mV | 0.08 mV | ff_hot | met |
-| Bias nodes within 2 mV of final after release | 24 ns | 23.4 ns | sf | met |
+| Bias nodes within 2 mV of final after release | 24 ns | 23.4 ns | ff_hot | met |
 | Keeper level against V_R | within 20 mV | 25.6 mV | ss_cold | pending after three attempts |
 
 At typical the rest level V_R is 960 mV (849 mV at ss_cold, 1067 mV at ff_hot).
@@ -148,7 +148,7 @@ Run the tests and the whole sign-off (this is what CI runs):
 
     make test
 
-`make loop CORNER=ss_cold RATE=5e8 ZD=0` picks another case; a corner, rate or zero density that the benches do not have is refused with a message. One loop takes about 5 to 8 minutes. While you work on one bench, `signoff sim signoff/apc.toml BENCH --corner tt` runs it alone.
+`make loop CORNER=ss_cold RATE=5e8 ZD=0` picks another case; a corner, rate or zero density that the benches do not have is refused with a message. One loop takes about 3 to 5 minutes. While you work on one bench, `signoff sim signoff/apc.toml BENCH --corner tt` runs it alone.
 
 Two runs are too long for CI and are kept as targets whose results are recorded in `doc/`:
 
