@@ -40,12 +40,6 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     deck = folder / "loop32.sp"
 
-    # Stop before simulating when there is no reference to score against
-    try:
-        from . import model
-    except ImportError:
-        sys.exit("loop: the per-burst model is not built yet, so code_error_lsb has no reference; the loop is not simulated")
-
     # Link the counter into the run folder, since ngspice lowers the case of a path it hands to Icarus
     counter = folder / "apc_ctrl.vvp"
     counter.unlink(missing_ok=True)
@@ -64,6 +58,10 @@ def main():
         print(f"code_burst{burst} = {code}")
 
     # Score against the model's codes at this corner
+    try:
+        from . import model
+    except ImportError:
+        sys.exit("loop: the per-burst model is not built yet, so code_error_lsb has no reference")
     model_codes = model.loop_codes(corner)
     print(f"code_error_lsb = {loop.error_against_model(codes, model_codes)}")
 

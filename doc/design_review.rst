@@ -211,8 +211,7 @@ First whole circuit
        benches' pins driven by one kit buf_2 each, static pins held through a
        resistor, no XSPICE bridge outside the loop benches, KLU in the
        transient decks, a wider straddle (12 uA either side), coarser largest
-       steps in the latch and DAC edge benches, and no loop simulated while
-       the model it is scored against is missing.
+       steps in the latch and DAC edge benches.
      - CI's wall and CPU time
      - 24.5 min on 8 cores and 183 CPU-minutes at commit 86d5687; 17.0 min and
        120 CPU-minutes at commit 26e456a; 12.1 min and 85 CPU-minutes at
