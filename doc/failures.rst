@@ -259,8 +259,9 @@ Benches slowed by their own stimulus
    counter. A single XSPICE bridge in a deck holds its time step to a
    truncation tolerance of 1, which doubled the time points of a decision run
    and tripled its CPU time. The pins are now driven by the flow's buf_2,
-   static pins are held through its output resistance, the counter's own
-   inputs are bench events, and the supply and latch benches have no bridges.
+   static pins and the loop's code pins are held through its output
+   resistance, the counter's own inputs are bench events, and the supply and
+   latch benches have no bridges.
 
 Loop benches at the default trtol
    XSPICE cuts trtol to 1 when a circuit holds code models, and the loop

@@ -35,14 +35,17 @@ Aout [d_strobe d_rst_int d_smp d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 + t_rise=50p t_fall=50p
 
 * Output drivers
-* The kit's buf_2, as in the flow's netlist
+* strobe, rst_int and smp drive switch gates in the macro, so each has the
+* kit's buf_2 that drives it in the flow's netlist. The code changes only
+* between bursts, so each code pin sees the bridge through 1.5 kohm, about
+* the output resistance of that buf_2, in place of six more cells.
 Xout_strobe   strobe_level   vssd vssd vddd vddd strobe   sky130_fd_sc_hd__buf_2
 Xout_rst_int  rst_int_level  vssd vssd vddd vddd rst_int  sky130_fd_sc_hd__buf_2
 Xout_smp      smp_level      vssd vssd vddd vddd smp      sky130_fd_sc_hd__buf_2
-Xout_code5    code5_level    vssd vssd vddd vddd code5    sky130_fd_sc_hd__buf_2
-Xout_code4    code4_level    vssd vssd vddd vddd code4    sky130_fd_sc_hd__buf_2
-Xout_code3    code3_level    vssd vssd vddd vddd code3    sky130_fd_sc_hd__buf_2
-Xout_code2    code2_level    vssd vssd vddd vddd code2    sky130_fd_sc_hd__buf_2
-Xout_code1    code1_level    vssd vssd vddd vddd code1    sky130_fd_sc_hd__buf_2
-Xout_code0    code0_level    vssd vssd vddd vddd code0    sky130_fd_sc_hd__buf_2
+Rout_code5    code5_level    code5    1.5k
+Rout_code4    code4_level    code4    1.5k
+Rout_code3    code3_level    code3    1.5k
+Rout_code2    code2_level    code2    1.5k
+Rout_code1    code1_level    code1    1.5k
+Rout_code0    code0_level    code0    1.5k
 .ends apc_ctrl_cosim
