@@ -213,11 +213,14 @@ First whole circuit
        transient decks, a wider straddle (12 uA either side), coarser largest
        steps in the latch and DAC edge benches.
      - CI's wall and CPU time
-     - 24.5 min on 8 cores and 183 CPU-minutes at commit 86d5687; 17.0 min and
-       120 CPU-minutes at commit 26e456a; 12.1 min and 85 CPU-minutes at
-       commit 1eea464, whole ``.ci/run`` in a clean clone. The same single
-       decision run took 33 to 55 s at different hours of one day on this
-       machine, so these figures carry about 25 %.
+     - Whole ``.ci/run`` in a clean clone on 8 cores: 24.5 min and 183
+       CPU-minutes at commit 86d5687; 17.0 min and 120 CPU-minutes at commit
+       26e456a; 14.7 min and 106 CPU-minutes at commit 39591cc; 11.4 min and
+       80 CPU-minutes at commit c4b1fbe, whose loop benches are about 5
+       CPU-minutes cheaper than 39591cc's. The same single decision run took
+       33 to 55 s at different hours of one day on this machine, and the
+       decision runs averaged 34 s in the run of 39591cc against 27 s in that
+       of c4b1fbe with the same deck, so these figures carry about 25 %.
    * - L6
      - Benches read ``@m`` probes inside the core, which extraction renumbers.
      - Crash once drawn

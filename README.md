@@ -55,7 +55,7 @@ The benches drive every digital input through the kit's buf_2, the cell that dri
 
 ## Results
 
-The figures below come from the sign-off run of commit 1eea464 (`signoff run signoff/apc.toml`, the whole of `.ci/run` in a clean clone on this machine). Every figure is from schematic simulation, with junction areas and estimated wire loads; no block is drawn yet. A row marked pending is on `signoff/pending` with its reason.
+The figures below come from the sign-off run of commit c4b1fbe (`signoff run signoff/apc.toml`, the whole of `.ci/run` in a clean clone on this machine). Every figure is from schematic simulation, with junction areas and estimated wire loads; no block is drawn yet. A row marked pending is on `signoff/pending` with its reason.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
