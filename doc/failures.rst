@@ -263,6 +263,16 @@ Benches slowed by their own stimulus
    resistance, the counter's own inputs are bench events, and the supply and
    latch benches have no bridges.
 
+Trip search moved after the bursts
+   To save about 8 % of a decision run, the trip search was tried right
+   after the second burst's decision, with no park before the first burst.
+   At ss_cold it gave trip points from -0.9 to +1.3 mV depending on where
+   X - R started, because the lower clamp's rest current and the latch's net
+   kick per strobe move X - R between strobes and the latch's decision there
+   depends on its history by about 2 mV. The search stays before the bursts,
+   where every run of a corner sees one history (runs outside CI on the
+   schematic of commit 26e456a).
+
 Loop benches at the default trtol
    XSPICE cuts trtol to 1 when a circuit holds code models, and the loop
    benches' co-simulation does. Setting ``xtrtol`` back to 7 saved a third of
