@@ -5,7 +5,7 @@ CORNER ?= tt
 RATE ?= 1e9
 ZD ?= 0.5
 
-.PHONY: all rtl check signoff test loop long-gap compensation clean
+.PHONY: all rtl layout check signoff test loop long-gap compensation clean
 
 all: rtl
 
@@ -16,13 +16,31 @@ build/rtl/apc_ctrl.vvp: rtl/apc_ctrl.sv
 
 rtl: build/rtl/apc_ctrl.vvp
 
+# Comparator core layout, drawn by its script; an error stops Magic before
+# it writes the GDS, so the file's presence is the script's verdict
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build/layout/apc_core.gds: layout/apc_core.tcl
+	rm -f $@
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/apc_core.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	grep "^layout:" build/layout/magic.log
+	test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+build/layout/apc_core.spice: build/layout/apc_core.gds layout/extract.py circuits/apc_core.sp
+	$(PYTHON) layout/extract.py
+
+layout: build/layout/apc_core.gds build/layout/apc_core.spice
+
 # Unit tests of the measurement code
 check:
 	$(PYTHON) -m pytest -q tests
 
-# Every row at every corner
-signoff: rtl
-	signoff run signoff/apc.toml
+# Every row at every corner, on the macro and on the drawn core
+signoff: rtl layout
+	status=0; \
+	signoff run signoff/apc.toml || status=1; \
+	signoff run signoff/core.toml || status=1; \
+	exit $$status
 
 # What CI runs
 test: check signoff

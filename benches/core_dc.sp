@@ -4,11 +4,11 @@
 * overdrives, the mirror's saturation margin, the hold error of A and the
 * clamp currents.
 * The clamp currents are the forcing source's own current with S1, the reset
-* and the sample switch open, so every other path to X is open and only nets
-* and bench-side currents are read. The overdrives and the mirror margins
-* still need device probes (threshold and Vdsat of S1 and of the mirror's
-* output devices), which an extracted core renumbers, so they are figures of
-* the schematic only.
+* and the sample switch open, so every other path to X is open. S1's
+* thresholds are read from its own devices: the core's extraction names each
+* drawn device after its schematic device, so the probes reach the drawn S1
+* with its own body wiring. The mirror's saturation voltages come from bench
+* replicas whose terminals follow the core's nets.
 .include ../circuits/apc_core.sp
 .include ../circuits/apc_bias.sp
 .include lib/laser.sp
@@ -28,6 +28,18 @@ Vforce xforce 0 {level}
 Rforce xforce x {forced ? 1 : 1e12}
 Xbias iref ncas vcb vcl vcu vkeep pwr_dn vdda vssa apc_bias
 Xcore x r iref d db rst_int smp ncas vcb vcl vcu vkeep vdda vssa apc_core
+
+* Replicas of the mirror's output unit and cascode
+* Copies of each device's terminal nets drive a kit device of the same type,
+* size and fingers on the bench, whose saturation voltage then follows the
+* core's own; the copies draw nothing from the core.
+Eunitd unitd 0 xcore.m2mid 0 1
+Eunitg unitg 0 iref 0 1
+XMreplicaunit unitd unitg vssa vssa sky130_fd_pr__nfet_01v8 W=150 L=1 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ as the mirror's output unit XM2U
+Ecasd casd 0 xcore.a 0 1
+Ecasg casg 0 ncas 0 1
+Ecass cass 0 xcore.m2mid 0 1
+XMreplicacas casd casg cass vssa sky130_fd_pr__nfet_01v8 W=150 L=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ as the mirror's output cascode XM2C
 
 .control
 set nobreak
@@ -49,10 +61,10 @@ alterparam dataon=1
 alterparam level=$vrv
 reset
 op
-let overdriven = (v(d) - v(xcore.a) - @m.xcore.xswitch.xmsn.msky130_fd_pr__nfet_01v8_lvt[vth]) * 1e3
-let overdrivep = (v(xcore.a) - v(db) - abs(@m.xcore.xswitch.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth])) * 1e3
-let marginm2 = (v(xcore.xmirror.m2mid) - @m.xcore.xmirror.xm2u.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let marginm2c = (v(xcore.a) - v(xcore.xmirror.m2mid) - @m.xcore.xmirror.xm2c.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let overdriven = (v(d) - v(xcore.a) - @m.xcore.xmsn.msky130_fd_pr__nfet_01v8_lvt[vth]) * 1e3
+let overdrivep = (v(xcore.a) - v(db) - abs(@m.xcore.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth])) * 1e3
+let marginm2 = (v(xcore.m2mid) - @m.xmreplicaunit.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let marginm2c = (v(xcore.a) - v(xcore.m2mid) - @m.xmreplicacas.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
 let aclosed = v(xcore.a)
 set aclosedv = "$&aclosed"
 echo "overdrive_n_mv = $&overdriven"
@@ -69,8 +81,8 @@ reset
 op
 let hold = (v(xcore.a) - $aclosedv) * 1e3
 echo "hold_error_mv = $&hold"
-let marginm2 = (v(xcore.xmirror.m2mid) - @m.xcore.xmirror.xm2u.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let marginm2c = (v(xcore.a) - v(xcore.xmirror.m2mid) - @m.xcore.xmirror.xm2c.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let marginm2 = (v(xcore.m2mid) - @m.xmreplicaunit.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let marginm2c = (v(xcore.a) - v(xcore.m2mid) - @m.xmreplicacas.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
 let margin = marginm2c
 if marginm2 lt marginm2c
   let margin = marginm2
@@ -102,8 +114,8 @@ alterparam forced=0
 alterparam dataon=1
 reset
 op
-let marginm2 = (v(xcore.xmirror.m2mid) - @m.xcore.xmirror.xm2u.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let marginm2c = (v(xcore.a) - v(xcore.xmirror.m2mid) - @m.xcore.xmirror.xm2c.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let marginm2 = (v(xcore.m2mid) - @m.xmreplicaunit.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let marginm2c = (v(xcore.a) - v(xcore.m2mid) - @m.xmreplicacas.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
 let margin = marginm2c
 if marginm2 lt marginm2c
   let margin = marginm2

@@ -1,9 +1,10 @@
 * DAC output edges and charge per pulse at code 30
 .include ../circuits/apc_bias.sp
-.include ../circuits/apc_mirror.sp
+.include ../circuits/apc_core.sp
 .include ../circuits/apc_dac.sp
 .include ../circuits/apc_databuf.sp
-.include ../circuits/apc_switch.sp
+
+.param rest=1 level=0.9
 
 * Supplies
 Vdda vdda 0 {vdd}
@@ -16,10 +17,8 @@ Iref ref_supply iref 540u
 Rref ref_supply iref 1Meg
 Cref ref_supply iref 1p
 
-* Bias and mirror as in the product, mirror outputs held at 0.8 V
+* Bias as in the product
 Xbias iref ncas vcb vcl vcu vkeep pwr_dn vdda vssa apc_bias
-Xmirror iref a ncas vssa apc_mirror
-Va a 0 0.8
 
 * Code 30
 Vcode5 code5 0 0
@@ -30,18 +29,26 @@ Vcode1 code1 0 {vdd}
 Vcode0 code0 0 0
 
 * Data: ones for 10 ns to settle, then 10 at 1 Gb/s with the ones from 11 ns, 13 ns and so on
-Vdataideal dataideal 0 pulse({vdd} 0 10n 50p 50p 950p 2n)
+* While the rest level is read, the data is low, as in the gaps between bursts.
+Vdataideal dataideal 0 pulse({(1-rest)*vdd} 0 10n 50p 50p 950p 2n)
 Xfirst dataideal vssa vssa vdda vdda datamid sky130_fd_sc_hd__inv_2
 Xsecond datamid vssa vssa vdda vdda data sky130_fd_sc_hd__inv_4
 
-* Data driver with its other loads: S1 and the compensation switch, held at V_R
+* Data driver with its other load, the comparator core
+* The core loads D and DB with S1, the compensation switch, their PMOS gate
+* drivers and the follower load's switch, and iref and ncas with its mirror,
+* as in the product. The follower holds Y at the rest level V_R, which an
+* operating point with the reset closed reads first; a source then holds X at
+* V_R with the reset open, so S1 and the compensation switch hand the mirror's
+* current over at each edge as in a burst. R rests on X.
 Xbuf data pwr_dn dd ddb vdda vssa apc_databuf
 Cwd dd vssa 40f $ wire estimate as in the analog top
 Cwdb ddb vssa 40f
-Vx x 0 0.9
-Vy y 0 0.9
-Vswitch_a switch_a 0 0.9
-Xswitch x switch_a y dd ddb vssa vssa vdda vssa apc_switch
+Vforce xforce 0 {level}
+Rforce xforce x {rest ? 1e12 : 1}
+Vrst_int rst_int 0 {rest*vdd}
+Vsmp smp 0 {vdd}
+Xcore x r iref dd ddb rst_int smp ncas vcb vcl vcu vkeep vdda vssa apc_core
 
 * Laser and dummy load levels through sense sources
 Vout_level out_level 0 1.2
@@ -52,7 +59,17 @@ Vsense_outb outb_level ioutb 0
 Xdac code5 code4 code3 code2 code1 code0 dd ddb iout ioutb iref ncas vdda vssa apc_dac
 
 .control
-save i(vsense_out) i(vsense_outb) v(dd) v(ddb) v(xdac.sum)
+save i(vsense_out) i(vsense_outb) v(dd) v(ddb) v(xdac.sum) v(x)
+
+* Rest level, then X held there with the reset open
+op
+let vr = v(x)
+set vrv = "$&vr"
+let vr_mv = vr * 1e3
+echo "vr_mv = $&vr_mv"
+alterparam level=$vrv
+alterparam rest=0
+reset
 echo "dac_edges: transient, 26 ns"
 tran 1p 26n 0 5p
 

@@ -1,6 +1,6 @@
 * DAC static transfer, ratio and compliance
 .include ../circuits/apc_bias.sp
-.include ../circuits/apc_mirror.sp
+.include ../circuits/apc_core.sp
 .include ../circuits/apc_dac.sp
 
 * Supplies
@@ -16,10 +16,17 @@ Iref ref_supply iref 540u
 Rref ref_supply iref 1Meg
 Cref ref_supply iref 1p
 
-* Bias and mirror as in the product, mirror outputs held at 0.8 V
-Xbias iref ncas vcb vcl vcu vkeep pwr_dn vdda vssa apc_bias
-Xmirror iref a ncas vssa apc_mirror
-Va a 0 0.8
+* Bias and core as in the product
+* The data is held high, so S1 carries the whole of the mirror's current from
+* X, which a source holds at 0.9 V; the mirror's output A sits one S1 drop
+* below it. Both clamp gates are held off, so the source's current is the
+* mirror's alone. The reset is open and the sample switch closed, so R rests
+* on X. The core's load on iref, ncas, dd and ddb is the product's.
+Xbias iref ncas vcb bias_vcl bias_vcu vkeep pwr_dn vdda vssa apc_bias
+Vx x 0 0.9
+Vrst_int rst_int 0 0
+Vsmp smp 0 {vdd}
+Xcore x r iref dd ddb rst_int smp ncas vcb vssa vdda vkeep vdda vssa apc_core
 
 * Code bits decoded from one swept level, so one DC sweep covers every code
 Vcode code 0 0
@@ -43,14 +50,14 @@ Vsense_outb outb_level ioutb 0
 Xdac code5 code4 code3 code2 code1 code0 dd ddb iout ioutb iref ncas dac_vdda vssa apc_dac
 
 .control
-save i(vsense_out) i(vsense_outb) i(va) i(vdac_supply) v(iref) v(ncas) v(xmirror.m1mid) v(xdac.s5) v(xdac.c5) v(xdac.c0) v(xdac.sum)
+save i(vsense_out) i(vsense_outb) i(vx) i(vdac_supply) v(iref) v(ncas) v(xcore.m1mid) v(xcore.a) v(xdac.s5) v(xdac.c5) v(xdac.c0) v(xdac.sum)
 
 * Sweep every code
 echo "dac_static: sweeping codes 0 to 63"
 dc vcode 0 63 1
 let iout = i(vsense_out)
 let itotal = i(vsense_out) + i(vsense_outb)
-let imirror = -i(va)
+let imirror = -i(vx)
 let lsb = (iout[63] - iout[0]) / 63
 let index = vector(64)
 let step = iout[1,63] - iout[0,62]
@@ -78,7 +85,8 @@ let total_spread_pct = (vecmax(itotal) / vecmin(itotal) - 1) * 100
 let dac_vdda_worst_ua = vecmax(abs(i(vdac_supply))) * 1e6
 let iref_v = v(iref)[30]
 let ncas_v = v(ncas)[30]
-let mirror_drain_v = v(xmirror.m1mid)[30]
+let mirror_drain_v = v(xcore.m1mid)[30]
+let mirror_output_v = v(xcore.a)[30]
 let unit_drain_v = v(xdac.s5)[30]
 echo "iout_code30_ua = $&iout_code30_ua"
 echo "mirror_ua = $&mirror_ua"
@@ -93,6 +101,7 @@ echo "dac_vdda_worst_ua = $&dac_vdda_worst_ua"
 echo "iref_v = $&iref_v"
 echo "ncas_v = $&ncas_v"
 echo "mirror_drain_v = $&mirror_drain_v"
+echo "mirror_output_v = $&mirror_output_v"
 echo "unit_drain_v = $&unit_drain_v"
 set full_scale = $&iout_code63_ua
 

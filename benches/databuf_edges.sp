@@ -1,8 +1,9 @@
 * Data driver edges, crossing and supply current
 .include circuits/apc_databuf.sp
-.include circuits/apc_switch.sp
+.include circuits/apc_bias.sp
+.include circuits/apc_core.sp
 
-.param vr=0.9 sign=1 switch_drop=0.05
+.param vr=0.9 sign=1 switch_drop=0.05 rest=1 level=0.9
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -28,15 +29,42 @@ Xbuf data pwr_dn d db buf_supply vssa apc_databuf
 Cwd d vssa 40f $ wire estimate as in the analog top
 Cwdb db vssa 40f
 
-* S1 and the compensation switch into A, with their local PMOS gate drivers
-* A is held at V_R and X and Y sit one small drop away, so each switch's current
-* follows its conductance, and S1's share of A's current is the hand-over. The
-* follower and its load are off (vcb and iref on vssa), so A's current is the
-* two switches' alone.
+* Comparator core as the driver's load
+* The core loads D and DB with S1, the compensation switch, their local PMOS
+* gate drivers and the follower load's switch, as in the product. Its mirror
+* sinks 540 uA from A, and the follower holds Y at the rest level V_R, which
+* an operating point with the reset closed and the data low reads first. A
+* source then holds X at V_R with the reset open, so that source's current is
+* S1's. Both clamp gates are held off, so no clamp current adds to it. R
+* rests on X.
+Vref_supply ref_supply 0 {vdd}
+Iref ref_supply iref 540u
+Rref ref_supply iref 1Meg
+Cref ref_supply iref 1p
+Xbias iref ncas vcb bias_vcl bias_vcu vkeep pwr_dn vdda vssa apc_bias
+Vcore_x core_xforce 0 {level}
+Rcore_x core_xforce core_x {rest ? 1e12 : 1}
+Vrst_int rst_int 0 {rest*vdd}
+Vsmp smp 0 {vdd}
+Xcore core_x r iref d db rst_int smp ncas vcb vssa vdda vkeep vdda vssa apc_core
+
+* Replicas of S1 and the compensation switch into a held A
+* Copies of D, DB and the core's two PMOS gate nets drive kit devices of the
+* same size on the bench, so the replicas switch on the core's own gate
+* waveforms and add no load to them. A is held at 0.9 V, near V_R, and X and
+* Y sit one small drop away, so each switch's current follows its
+* conductance, and S1's share of A's current is the hand-over.
+Esng sng 0 d 0 1
+Espg spg 0 xcore.s1_gate_p 0 1
+Ecng cng 0 db 0 1
+Ecpg cpg 0 xcore.comp_gate_p 0 1
 Vx x 0 {vr+sign*switch_drop}
 Vy y 0 {vr+sign*switch_drop}
 Va a 0 {vr}
-Xswitch x a y d db vssa vssa vdda vssa apc_switch
+XMreplicasn x sng a vssa sky130_fd_pr__nfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as S1's NMOS XMSN
+XMreplicasp x spg a x sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as S1's PMOS XMSP, n-well on X
+XMreplicacn y cng a vssa sky130_fd_pr__nfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as the compensation NMOS XMCN
+XMreplicacp y cpg a y sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as the compensation PMOS XMCP, n-well on Y
 
 * DAC data pair with its tail current and output nodes
 Idac dac_source 0 540u
@@ -51,7 +79,7 @@ Vlow low 0 {0.1*vdd}
 Vhigh high 0 {0.9*vdd}
 
 .control
-save v(data) v(d) v(db) v(half) v(low) v(high) i(Vx) i(Va) i(Viout) i(Vbuf)
+save v(data) v(d) v(db) v(half) v(low) v(high) v(core_x) i(Vcore_x) i(Vx) i(Va) i(Viout) i(Vbuf)
 let cross_low = 1e6
 let skew = 0
 let rise_worst = 0
@@ -65,6 +93,15 @@ let s1_plus = 0
 let a_plus = 0
 let dac_time = 0
 let pulse_error = 0
+
+* Rest level of the core, then its X held there with the reset open
+op
+let vr_core = v(core_x)
+set vrv = "$&vr_core"
+let vr_mv = vr_core * 1e3
+echo "vr_mv = $&vr_mv"
+alterparam level = $vrv
+alterparam rest = 0
 
 * first run: crossings, edges, supply and idle current, switch currents with X above A
 alterparam sign = 1
@@ -156,6 +193,17 @@ if -idle_high gt idle_worst
 end
 let idle_na = idle_worst * 1e9
 echo "idle_na = $&idle_na"
+
+* S1's share in the core itself, against the mirror's current with the data held high
+* Over whole periods the gate charge that each edge moves through X returns
+* at the next, so X's net charge is what S1 conducted. A and Y move as in a
+* burst here, and no row reads this figure.
+meas tran core_charge integ i(Vcore_x) from=$&window_start to=$&window_end
+meas tran mirror avg i(Vcore_x) from=82n to=102n
+let mirror_ua = -mirror * 1e6
+let core_pulse_error = (core_charge / mirror / 5 - dac_time) * 1e12
+echo "mirror_ua = $&mirror_ua"
+echo "core_pulse_error_ps = $&core_pulse_error"
 destroy all
 
 * second run: X and Y below A, which cancels the gate feedthrough in the charges

@@ -130,7 +130,7 @@ Xload dec vssa vssa vddd vddd decb sky130_fd_sc_hd__inv_1
 * through the burst. It reads nets only, so it serves the drawn core as well.
 Ecasd replicad 0 xapc.xcore.a 0 1
 Ecasg replicag 0 xapc.ncas 0 1
-Ecass replicas 0 xapc.xcore.xmirror.m2mid 0 1
+Ecass replicas 0 xapc.xcore.m2mid 0 1
 XMreplica replicad replicag replicas vssa sky130_fd_pr__nfet_01v8 W=150 L=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ as the cascode XM2C
 
 .csparam tcheck={tcheck} tread={tread} tread2={tread2}
@@ -143,7 +143,7 @@ XMreplica replicad replicag replicas vssa sky130_fd_pr__nfet_01v8 W=150 L=0.5 nf
 .tran 50p {tstop} 0 200p
 .control
 set nobreak
-save mon xapc.r dec xapc.d xapc.xcore.a xapc.xcore.xmirror.m2mid @m.xmreplica.msky130_fd_pr__nfet_01v8[vdsat] v.xlaser.vsense#branch virefsense#branch
+save mon xapc.r dec xapc.d xapc.xcore.a xapc.xcore.m2mid @m.xmreplica.msky130_fd_pr__nfet_01v8[vdsat] v.xlaser.vsense#branch virefsense#branch
 let scale = 1e6
 let milli = 1e3
 
@@ -248,7 +248,7 @@ end
 * middles are taken between D's own crossings of mid-supply, because D lags
 * the bench's data by 0.35 to 0.55 ns and a middle taken from the bench's
 * timing falls on the hand-over at the end of a short one.
-let vds = v(xapc.xcore.a) - v(xapc.xcore.xmirror.m2mid)
+let vds = v(xapc.xcore.a) - v(xapc.xcore.m2mid)
 let cascode = vds - @m.xmreplica.msky130_fd_pr__nfet_01v8[vdsat]
 let burstend = end1 + 1e-9
 meas tran cascodemargin min cascode from=$&start1 to=$&burstend

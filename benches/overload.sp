@@ -3,9 +3,9 @@
 * the reference) and then at code 0 (no monitor current). The clamps must hold
 * X between the rails, and the mirror must stay saturated under the lower
 * clamp.
-* X is read on the mon net. The mirror margin needs the Vdsat of the output
-* unit and cascode, a device probe that an extracted core renumbers, so it is
-* a figure of the schematic only.
+* X is read on the mon net. The mirror margin takes the Vdsat of the output
+* unit and cascode from bench replicas on the core's nets, so the bench reads
+* only nets and bench-side devices and serves the drawn core as well.
 .include ../circuits/apc_analog.sp
 .include lib/laser.sp
 .option klu
@@ -48,16 +48,28 @@ Xcodedrive codeideal code vddd vssa digital_driver
 Xapc vdda vssa iref mon datain iout ioutb code code code code code code strobe rst_int smp pwr_dn dec apc_analog
 Xload dec vssa vssa vddd vddd decb sky130_fd_sc_hd__inv_1
 
+* Replicas of the mirror's output unit and cascode
+* Copies of each device's terminal nets drive a kit device of the same size on
+* the bench, whose saturation voltage then follows the real one through the
+* bursts.
+Eunitd unitd 0 xapc.xcore.m2mid 0 1
+Eunitg unitg 0 iref 0 1
+XMreplicaunit unitd unitg vssa vssa sky130_fd_pr__nfet_01v8 W=150 L=1 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ as the mirror's output unit XM2U
+Ecasd casd 0 xapc.xcore.a 0 1
+Ecasg casg 0 xapc.ncas 0 1
+Ecass cass 0 xapc.xcore.m2mid 0 1
+XMreplicacas casd casg cass vssa sky130_fd_pr__nfet_01v8 W=150 L=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ as the mirror's output cascode XM2C
+
 .csparam from1={start1} to1={end1+4n} from2={start2} to2={end2+4n} tstop={tstop} supply={vdd}
 .tran 50p {tstop}
 .control
 set nobreak
-save mon xapc.xcore.a xapc.xcore.xmirror.m2mid @m.xapc.xcore.xmirror.xm2c.msky130_fd_pr__nfet_01v8[vdsat] @m.xapc.xcore.xmirror.xm2u.msky130_fd_pr__nfet_01v8[vdsat]
+save mon xapc.xcore.a xapc.xcore.m2mid @m.xmreplicacas.msky130_fd_pr__nfet_01v8[vdsat] @m.xmreplicaunit.msky130_fd_pr__nfet_01v8[vdsat]
 run
 meas tran xhigh max v(mon) from=$&from1 to=$&to1
 meas tran xlow min v(mon) from=$&from2 to=$&to2
-let cascode = v(xapc.xcore.a) - v(xapc.xcore.xmirror.m2mid) - @m.xapc.xcore.xmirror.xm2c.msky130_fd_pr__nfet_01v8[vdsat]
-let bottom = v(xapc.xcore.xmirror.m2mid) - @m.xapc.xcore.xmirror.xm2u.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode = v(xapc.xcore.a) - v(xapc.xcore.m2mid) - @m.xmreplicacas.msky130_fd_pr__nfet_01v8[vdsat]
+let bottom = v(xapc.xcore.m2mid) - @m.xmreplicaunit.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran cascodemargin min cascode from=$&from2 to=$&to2
 meas tran bottommargin min bottom from=$&from2 to=$&to2
 let xhighmv = xhigh * 1e3
