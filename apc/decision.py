@@ -6,8 +6,11 @@ from . import results
 
 SEARCH_STROBES = 9
 HOLD_PERIODS = range(1, 5)
-# Decisions may disagree by the search's finest step near the trip point
-TRIP_TOLERANCE_MV = 0.25
+# Decisions may disagree near the trip point by the latch's history: at
+# ss_cold X - R moves by about 1 mV between the search's strobes and the
+# latch's decision there depends on its past by up to 2 mV, so a final
+# bracket that contradicts itself by up to 1 mV is read at its midpoint
+TRIP_TOLERANCE_MV = 1.0
 
 
 def crossing(offset_high, diff_high, offset_low, diff_low, trip=0.0):

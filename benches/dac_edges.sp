@@ -42,8 +42,8 @@ Xsecond datamid vssa vssa vdda vdda data sky130_fd_sc_hd__inv_4
 * V_R with the reset open, so S1 and the compensation switch hand the mirror's
 * current over at each edge as in a burst. R rests on X.
 Xbuf data pwr_dn dd ddb vdda vssa apc_databuf
-Cwd dd vssa 40f $ wire estimate as in the analog top
-Cwdb ddb vssa 40f
+Cwd dd vssa 20f $ wire estimate as in the analog top
+Cwdb ddb vssa 20f
 Vforce xforce 0 {level}
 Rforce xforce x {rest ? 1e12 : 1}
 Vrst_int rst_int 0 {rest*vdd}

@@ -26,8 +26,8 @@ Xdriver pattern_drive vssa vssa vdda vdda data sky130_fd_sc_hd__inv_2
 * driver under test on its own supply, powered up
 Vpwr_dn pwr_dn 0 0
 Xbuf data pwr_dn d db buf_supply vssa apc_databuf
-Cwd d vssa 40f $ wire estimate as in the analog top
-Cwdb db vssa 40f
+Cwd d vssa 20f $ wire estimate as in the analog top
+Cwdb db vssa 20f
 
 * Comparator core as the driver's load
 * The core loads D and DB with S1, the compensation switch, their local PMOS

@@ -20,10 +20,10 @@ XMPDP p0 pdb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.5
 * down by 0.5 V; from the keeper level the kick is smaller and ncas settles
 * 0.9 ns sooner. A switch in XMPC's source stops its leakage at 85 C from
 * lifting the keeper through the parked ncas.
-XMPC ncas p0 csrc vdda sky130_fd_pr__pfet_01v8_lvt W=80 L=0.75 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 90 uA at tt: ncas recovers from the cascodes' kick when iref rises, the slowest node, within 2 mV 23.8 ns after release; L=0.75, so M1's margin stays within 106 to 190 mV over the corners and p0 stays light
-XMPCS csrc pwr_dn vdda vdda sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ cuts XMPC's leakage into the parked ncas; 4 mV at 90 uA
-XMNC ncas ncas nfoot vssa sky130_fd_pr__nfet_01v8 W=4 L=1.4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ low density: Vgs one Vdsat plus 105 mV above M1's at ss_cold
-XMNS nfoot pdb vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ opens the diode in power-down, so the parked ncas draws no current; 10 mV at 90 uA
+XMPC ncas p0 csrc vdda sky130_fd_pr__pfet_01v8_lvt W=120 L=0.75 nf=15 ad=18.56 as=18.56 pd=132.6 ps=132.6 $ 135 uA at tt: ncas recovers from the cascodes' kick when iref rises, within 2 mV 22.7 ns after release at ff_hot with the core drawn (90 uA took 25.2 ns); L=0.75, so M1's margin stays within 106 to 190 mV over the corners and p0 stays light
+XMPCS csrc pwr_dn vdda vdda sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ cuts XMPC's leakage into the parked ncas; about 6 mV at 135 uA
+XMNC ncas ncas nfoot vssa sky130_fd_pr__nfet_01v8 W=5.7 L=1.4 nf=6 ad=0.8265 as=1.102 pd=7.44 ps=9.92 $ at XMPC's current, low density: Vgs one Vdsat plus 105 mV above M1's at ss_cold
+XMNS nfoot pdb vssa vssa sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ opens the diode in power-down, so the parked ncas draws no current; 10 mV at 135 uA
 XMPDC ncas pwr_dn vkeep vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks ncas on the keeper level
 
 * Follower gate: replica of the compensation follower on the rest level

@@ -37,7 +37,7 @@ XMLS vdda db load vssa sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.5
 * Y is tied to X through both switches while they overlap, so any step of Y
 * there moves charge out of X. The capacitor takes up the edge charge of the
 * compensation switch and the load.
-XCY y vssa sky130_fd_pr__cap_mim_m3_1 W=100 L=40 $ 8 pF: half the error per edge of 4 pF at ff_hot
+XCY y vssa sky130_fd_pr__cap_mim_m3_1 W=80 L=50 $ 8 pF: half the error per edge of 4 pF at ff_hot
 
 *** Integrating node
 * Control complements

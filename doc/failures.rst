@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the design was built, with its cause and
-the fix that went in. Figures name the run that showed them; all are from
-schematic simulation.
+the fix that went in. Figures name the run that showed them and say whether
+they come from the schematic or from the extracted core.
 
 Compensation path
 -----------------
@@ -221,6 +221,73 @@ Co-simulation bridges
    order is the kit's (A VGND VNB VPB VPWR Y), the bridges are non-inverting,
    and their delays are 10 ps in and 350 ps out, the latter the kit flop's
    clock-to-output time at typical.
+
+Drawn core
+----------
+
+Gate line coupled to X in the drawn core
+   The first drawing put S1's gate riser (D) beside S1's own X riser and
+   next to S1's PMOS, and the compensation switch's gate riser (DB) beside
+   its Y riser. Magic's extraction gave 2.81 fF from D to X against 0.035 fF
+   from DB to X, and 2.98 fF from DB to Y against 0.73 fF from D to Y: about
+   5 uA of decision error at 1 Gb/s by the architecture's 9 uA for 5 fF.
+   Moving the risers apart and narrowing the source and drain bars over the
+   gates took off only 0.7 fF, because each riser shields its neighbour in
+   Magic's model. D and DB now rise as a pair on the axis between the two
+   switches, with a vssa shield riser on each side up past the X track.
+   D to X reads 1.26 fF and DB to X 0.012 fF; the rest is D's coupling inside
+   S1 (its gate fingers beside S1's X strips) and at its PMOS drivers, which
+   has no counterpart on DB (extractions of the layout outside CI).
+
+Extracted core twice as slow as the schematic
+   Magic extracts each finger as a device, so the core's 29 schematic
+   devices became 233, and a decision run took 55 s against 27 s on the
+   schematic at tt. Magic's own merge writes m= copies, which would share one
+   mismatch draw of a single finger. ``layout/extract.py`` merges the fingers
+   that share all four nets, type and size into one multi-finger device with
+   W summed and nf counted, as the schematic has them, and keeps every
+   coupling capacitor; a decision run on it took 24.5 s against 22.7 s on
+   the schematic, both by hand at tt, 1 Gb/s, zero density 0.5.
+
+Body wiring hidden from a replica
+   With the core drawn, the bench ``core_dc`` first read S1's thresholds from
+   bench replicas driven by copies of the core's nets. A replica cannot see
+   a device's own body wiring: with S1's PMOS n-well planted on vdda the
+   replica still read 101 mV of overdrive at ss_cold where the device itself
+   had -37 mV (schematic runs outside CI). ``layout/extract.py`` now names
+   each merged device after its schematic device on the same nets, and the
+   bench probes S1's own devices, drawn or not.
+
+Upper clamp leaking with narrow fingers
+   Folding the upper clamp from four 30 um fingers to twelve of 10 um raised
+   its current at V_R + 250 mV at sf from 0.118 to 0.128 uA, and eighteen
+   fingers of 6.8 um, the width of its replica diode, to 0.140 uA (limit
+   0.12; schematic runs of ``core_dc`` outside CI). The clamp keeps its four
+   30 um fingers and is drawn taller than the rest of its row.
+
+Bias start-up slowed by the drawn core
+   On the extracted core the cascode bias ``ncas`` took 24.4 to 25.8 ns to
+   settle within 2 mV after release, against 23.0 to 23.4 ns on the
+   schematic (limit 24 ns; ``startup`` runs outside CI). Without the core's
+   wiring capacitors it took 24.2 ns at ff_hot, and with the mirror's
+   mid-node junctions also set back to the schematic's 23.6 ns: the cascode
+   islands carry about twice the schematic's diffusion on ``m1mid`` and
+   ``m2mid``, and ``ncas`` and ``iref`` ran tracks across the cell. ``ncas``
+   and ``iref`` now leave the cell at its bottom edge, ``vcb`` and ``vkeep``
+   at its left, and the bias block's ``ncas`` branch runs at 1.5 times its
+   current with its diode scaled to keep ``ncas`` within 1 mV of its level
+   at ss_cold (an equal scaling lowered it 9 mV and the mirror's margin to
+   97 mV). ``startup`` then reads 22.1 to 23.8 ns on the extracted core.
+
+Trip search contradicting itself on the extracted core
+   In the first sign-off run on the extracted core, one ss_cold mismatch
+   sample of ``decision`` gave no figure: its last two search strobes
+   decided high at -5.63 mV and low at -5.26 mV. The post script refused
+   any final bracket that contradicted itself by more than 0.25 mV. At
+   ss_cold X - R moves by about 1 mV between strobes and the latch's
+   decision depends on its history by up to 2 mV (see the trip search moved
+   after the bursts, below), so the script now reads a bracket that
+   contradicts itself by up to 1 mV at its midpoint and still refuses more.
 
 Benches
 -------

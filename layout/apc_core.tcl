@@ -424,16 +424,19 @@ set rowtop [expr {max($rowtop, $ny2 + 0.6)}]
 set rowbottom [expr {min($rowbottom, $ny1 - 0.6)}]
 
 ### Channel above the switch row
-# Supplies, X and Y are wide; D and DB run as a pair at the far side from
-# X, with the same neighbours, so their coupling to X and A matches.
+# D and DB run next to the row, as a pair split by a vssa shield, so that
+# their risers to the switches are short and every X or Y riser crosses
+# both. Supplies, X and Y are wide.
 set ytrack [expr {$rowtop + 2.0}]
-foreach {net w} {vssa 2.0 vdda 2.0 y 1.5 x 2.0 r 0.8 vkeep 0.6 vcb 0.6 vcl 0.6 vcu 0.6
-                 rst_int 0.6 rstb 0.6 smp 0.6 smpb 0.6 comp_gate_p 0.6 s1_gate_p 0.6
-                 d 0.8 db 0.8} {
+foreach {net w} {d 0.8 shield 0.6 db 0.8 vssa 2.0 vdda 2.0 y 1.5 x 2.0 r 0.8 vkeep 0.6
+                 vcb 0.6 vcl 0.6 vcu 0.6 rst_int 0.6 rstb 0.6 smp 0.6 smpb 0.6
+                 comp_gate_p 0.6 s1_gate_p 0.6} {
     track $net [expr {$ytrack + $w / 2.0}] $w
     set ytrack [expr {$ytrack + $w + 0.6}]
 }
 set channeltop $ytrack
+# Top edge, above the capacitors
+set pintop [expr {$channeltop + 56.0}]
 
 ### Channel below the switch row
 set ytrack [expr {$rowbottom - 2.0}]
@@ -454,19 +457,25 @@ wire MLS {{E vdda r1} {O load r2} {G db r3} {R vssa c}}
 wire MGCN {{E comp_gate_p r1} {O vssa r2} {G db r3} {R vssa c}}
 wire MGCP {{E comp_gate_p r1} {O vdda r2} {G db r3} {R vdda c}}
 wire MCP {{E y s4} {O a s1} {O a s3} {G comp_gate_p l1} {R y s2}}
-wire MCN {{E y s0} {O a s1} {G db x-0.425} {R vssa l1}}
-wire MSN {{E x s2} {O a s1} {G d x0.425} {R vssa r1}}
+wire MCN {{E y s0} {O a s1} {G db x-0.85} {R vssa l1}}
+wire MSN {{E x s2} {O a s1} {G d x0.85} {R vssa r1}}
 wire MSP {{E x s0} {O a s1} {O a s3} {G s1_gate_p r1} {R x s2}}
-# Shields on vssa either side of the D and DB pair, from the gates up past
-# the X track, so that neither line of the pair sees X or Y beside it
-foreach side {-1 1} {
-    set sx [expr {$axis + $side * 1.275}]
+# Shields on vssa beside and between the D and DB risers, from the gates
+# up to the vssa track, tied to the shield track between D's and DB's own
+# tracks on the way: neither line sees X or Y beside it, and each sees the
+# other only through a shield
+foreach side {-1 0 1} {
+    set sx [expr {$axis + $side * 1.7}]
     set sy1 [expr {[dev MSN pady] - 0.5}]
-    set sy2 [expr {[tracky x] + 2.0}]
+    set sy2 [tracky vssa]
+    # The middle one goes on to the top edge between the pair's pin risers
+    if {$side == 0} { set sy2 $pintop }
     rect m3 [expr {$sx-0.25}] $sy1 [expr {$sx+0.25}] $sy2
     via2 $sx [tracky vssa]
+    via2 $sx [tracky shield]
     riser vssa $sx $sy1 $sy2
     reach vssa $sx
+    reach shield $sx
 }
 wire MGSP {{E s1_gate_p l1} {O vdda l2} {G d l3} {R vdda c}}
 wire MGSN {{E s1_gate_p l1} {O vssa l2} {G d l3} {R vssa c}}
@@ -505,8 +514,8 @@ proc ufinger {k} {
     return [lindex {A B B A} [expr {($k - 1) % 4}]]
 }
 
-# Lower channel gets the mirror's nets
-foreach {net w} {iref 1.0 ncas 0.6 vssa_low 1.5} {
+# Lower channel gets iref and the load's return
+foreach {net w} {iref 1.0 vssa_low 1.5} {
     track $net [expr {$ytrack - $w / 2.0}] $w
     set ytrack [expr {$ytrack - $w - 0.6}]
 }
@@ -618,14 +627,11 @@ foreach isl $islands {
     stub $net $drain $dy
 }
 
-# Cascode gates: one bar over the real islands
+# Cascode gates: one bar over the real islands, which is all of ncas in the
+# cell but its pin riser
 set g1 [expr {[lindex [dev C1 strips] 0] - 0.2}]
 set g2 [expr {[lindex [dev C61 strips] end] + 0.2}]
 rect m1 $g1 [expr {$cpady-0.115}] $g2 [expr {$cpady+0.4}]
-foreach j {30 32} {
-    via1 [ustrip $j] [expr {$cpady+0.15}]
-    stub ncas [ustrip $j] [expr {$cpady+0.15}]
-}
 
 # Unit gates rise outside the array to iref
 foreach x [list [expr {$irefleft+0.3}] [expr {$irefright-0.3}]] {
@@ -738,20 +744,56 @@ proc capwire {name topnet count} {
     }
     if {$done < $count} { error "layout: no room for the bottom plate risers of $name" }
 }
-set capy [expr {$channeltop + 24.0}]
-capacitor CY 100 40 58.0 $capy
+# Y's capacitor sits left of the axis, so that D and DB leave the cell's
+# top edge right above the switches they drive
+set capy [expr {$channeltop + 29.0}]
+capacitor CY 80 50 [expr {$axis - 46.0}] $capy
 capacitor CR 32 32 [expr {$rowright - 20.0}] [expr {$capy - 4.0}]
 capwire CY y 3
 capwire CR r 2
 
 ### Pins
-# Every pin is a metal2 track end on the right side, but vssa, whose pin is
-# the foot of the array's feed, where the trunk of the other returns ends.
+# Every pin is a metal2 track end on the right side, but vcb and vkeep, on
+# the left, D and DB, which leave at the top edge above the axis, iref and
+# ncas, at the bottom edge,
+# and vssa, whose pin is the foot of the array's feed, where the trunk of
+# the other returns ends.
 puts "layout: pins"
 set pinright [expr {$rowright + 4.0}]
 set index 0
-foreach net {x r iref d db rst_int smp ncas vcb vcl vcu vkeep vdda} {
+foreach net {x r rst_int smp vcl vcu vdda} {
     reach $net $pinright
+}
+# The follower's gate and the keeper's level leave at the left edge,
+# beside the follower and the keeper
+set pinleft -6.0
+foreach net {vcb vkeep} {
+    reach $net $pinleft
+}
+# iref and ncas leave at the bottom edge beside the array's feed, so that
+# neither runs a track across the cell
+set pinbottom [expr {$trunky - 3.0}]
+set ncasx [ustrip 34]
+via1 $ncasx [expr {$cpady+0.15}]
+via2 $ncasx [expr {$cpady+0.15}]
+rect m3 [expr {$ncasx-0.25}] $pinbottom [expr {$ncasx+0.25}] [expr {$cpady+0.15}]
+riser ncas $ncasx $pinbottom [expr {$cpady+0.15}]
+set irefx [expr {$irefright - 0.3}]
+rect m3 [expr {$irefx-0.25}] $pinbottom [expr {$irefx+0.25}] [expr {$upady-0.72}]
+riser iref $irefx $pinbottom [expr {$upady-0.72}]
+# D and DB rise on metal3 from their tracks to the top edge, in line with
+# their risers from the switches' gates
+foreach {net dx} {d 0.85 db -0.85} {
+    set px [expr {$axis + $dx}]
+    via2 $px [tracky $net]
+    rect m3 [expr {$px-0.25}] [tracky $net] [expr {$px+0.25}] $pintop
+    riser $net $px [tracky $net] $pintop
+    reach $net $px
+}
+# The shield runs the whole length of the pair
+foreach net {d db} {
+    reach shield [dict get $tracks $net x1]
+    reach shield [dict get $tracks $net x2]
 }
 proc pin {net layer x1 y1 x2 y2} {
     global index
@@ -760,11 +802,24 @@ proc pin {net layer x1 y1 x2 y2} {
     port make [incr index]
 }
 drawtracks
-foreach net {x r iref d db rst_int smp ncas vcb vcl vcu vkeep vdda} {
+foreach {net dx} {d 0.85 db -0.85} {
+    set px [expr {$axis + $dx}]
+    pin $net metal3 [expr {$px - 0.2}] [expr {$pintop - 0.8}] [expr {$px + 0.2}] [expr {$pintop - 0.1}]
+}
+foreach {net x} [list ncas $ncasx iref $irefx] {
+    pin $net metal3 [expr {$x - 0.2}] [expr {$pinbottom + 0.1}] [expr {$x + 0.2}] [expr {$pinbottom + 0.8}]
+}
+foreach net {x r rst_int smp vcl vcu vdda} {
     set t [dict get $tracks $net]
     set hw [expr {[dict get $t w] / 2.0 - 0.05}]
     set y [dict get $t y]
     pin $net metal2 [expr {$pinright - 0.5}] [expr {$y - $hw}] [expr {$pinright - 0.1}] [expr {$y + $hw}]
+}
+foreach net {vcb vkeep} {
+    set t [dict get $tracks $net]
+    set hw [expr {[dict get $t w] / 2.0 - 0.05}]
+    set y [dict get $t y]
+    pin $net metal2 [expr {$pinleft + 0.1}] [expr {$y - $hw}] [expr {$pinleft + 0.5}] [expr {$y + $hw}]
 }
 pin vssa metal3 [expr {$axis - 1.0}] [expr {$trunky - 1.0}] [expr {$axis + 1.0}] [expr {$trunky + 1.0}]
 

@@ -23,10 +23,18 @@ from collections import OrderedDict
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = "apc_core"
 
+# The layout is flattened first: extracted with its device cells, Magic
+# merges the cells' substrate nodes into one and names it after the
+# follower's isolated p-well, so every wire's capacitance to the substrate
+# would land on Y.
 MAGIC_SCRIPT = """\
 gds read {gds}
 load {cell}
+flatten {cell}_flat
+load {cell}_flat
 select top cell
+extract do local
+extract no resistance
 extract all
 ext2spice lvs
 ext2spice hierarchy off
@@ -157,11 +165,17 @@ def main():
         run_magic(os.path.abspath(args.gds), flat, work)
         lines = joined(flat)
     header = [l for l in lines if l.split() and l.split()[0].lower() == ".subckt"]
-    if not header or header[0].split()[1] != CELL:
+    if not header or header[0].split()[1] != CELL + "_flat":
         raise SystemExit("extract: Magic's netlist has no subcircuit " + CELL)
     found = header[0].split()[2:]
     if sorted(found) != sorted(ports):
         raise SystemExit(f"extract: layout pins {found} differ from the schematic's {ports}")
+    # Every net of the core is labelled, so a name that Magic made up is a
+    # piece of metal that reaches no labelled net: it would float in the
+    # simulation
+    stray = sorted({w for l in lines for w in l.split()[1:3] if w.endswith("#")})
+    if stray:
+        raise SystemExit(f"extract: unlabelled nets in the layout: {' '.join(stray)}")
     devices, others = merge(lines)
     fingers = sum(e["nf"] for e in devices.values())
     capacitance = sum(farads(w[3]) for w in others if w[0][0].upper() == "C")

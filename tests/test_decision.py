@@ -119,6 +119,16 @@ def test_trip_point_from_the_final_bracket():
 def test_contradicting_decisions_fail():
     with pytest.raises(ValueError):
         decision.trip_point([(-2, 1.8), (2, 0)], 1.8)
+    with pytest.raises(ValueError):
+        decision.trip_point([(-0.6, 1.8), (0.6, 0)], 1.8)
+
+
+def test_slight_contradiction_reads_the_midpoint():
+    # search of an ss_cold mismatch sample on the extracted core: the last two
+    # strobes disagree by 0.37 mV
+    pairs = [(0.35, 1.62), (-15.17, 0), (-6.51, 1.62), (-9.98, 0), (-7.40, 0),
+             (-5.88, 1.62), (-5.88, 1.62), (-5.63, 1.62), (-5.26, 0.01)]
+    assert decision.trip_point(pairs, 1.62) == pytest.approx((-5.63 - 5.26) / 2)
 
 
 def test_trip_moves_the_point_along_the_slope():
