@@ -9,7 +9,8 @@ specification and the changed plan (cases N1 to N6). Each row gives the
 failing case, its severity, the fix and the test or run that covers it, with
 that run's result now. Results are from schematic simulation, in the sign-off
 run of commit 86d5687 (``signoff run signoff/apc.toml``, CI's clean clone on
-this machine) unless another run is named.
+this machine) unless another run is named; C4 and L10 are from the drawn
+core.
 
 Plan
 ----
@@ -139,10 +140,13 @@ Plan
      - Rows that must hold after extraction sit in a configuration that
        judges schematics.
      - Wrong figure
-     - Not yet built: the core is not drawn. Every row's figure is marked as
-       from the schematic.
-     - Pending items ``layout_apc_core`` and ``analog_configuration``
-     - Open
+     - The comparator core is drawn by ``layout/apc_core.tcl`` and is one
+       leaf cell with its layout in ``signoff/apc.toml``, so every bench
+       there simulates its extracted netlist at every corner and in every
+       mismatch sample. ``signoff/core.toml`` (kind analog) checks its DRC,
+       LVS and extraction and runs ``core_decision_error`` on it.
+     - Sign-off runs of commit c55149d, both configurations
+     - Closed: DRC and LVS clean, every row on the extracted core
 
 First whole circuit
 -------------------
@@ -265,9 +269,13 @@ First whole circuit
    * - L10
      - The mirror's source drop is not extracted.
      - Threatens decision_error after layout
-     - Belongs to the drawn core.
-     - Layout script
-     - Not built: the core is not drawn yet
+     - Every source strip of the mirror array carries one finger of M1 and
+       one of M2, and drops to a 4.2 um bus fed at the array's centroid by
+       its own feed to the ``vssa`` pin; the other returns reach the pin on
+       their own trunk. The layout script computes the drop from the drawn
+       geometry at typical sheet resistance.
+     - ``make layout`` (``build/layout/source_drop.txt``)
+     - Unshared drop 0.000 mV; largest shared drop 0.40 mV
 
 Changed plan
 ------------

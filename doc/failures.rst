@@ -234,10 +234,12 @@ Gate line coupled to X in the drawn core
    Moving the risers apart and narrowing the source and drain bars over the
    gates took off only 0.7 fF, because each riser shields its neighbour in
    Magic's model. D and DB now rise as a pair on the axis between the two
-   switches, with a vssa shield riser on each side up past the X track.
-   D to X reads 1.26 fF and DB to X 0.012 fF; the rest is D's coupling inside
-   S1 (its gate fingers beside S1's X strips) and at its PMOS drivers, which
-   has no counterpart on DB (extractions of the layout outside CI).
+   switches, between vssa shield risers. As plain neighbours the pair's own
+   tracks coupled D to DB by 10 fF, which slowed both edges and raised the
+   DAC pair's dip to 104 mV at sf (limit 100); a vssa shield track now runs
+   between them. D to X reads 1.32 fF and DB to X 0.01 fF in the extraction
+   of commit c55149d: the rest is D's coupling inside S1, whose gate fingers
+   lie beside S1's own X strips, and it has no counterpart on DB.
 
 Extracted core twice as slow as the schematic
    Magic extracts each finger as a device, so the core's 29 schematic
