@@ -83,6 +83,13 @@ proc magrects {file} {
     return $shapes
 }
 
+# Outer extent of a cell's shapes, all layers but Magic's checkpaint
+proc outerbox {shapes} {
+    set all {}
+    dict for {layer rects} $shapes { if {$layer ne "checkpaint"} { set all [concat $all $rects] } }
+    return [union $all]
+}
+
 proc union {rects} {
     set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
     foreach r $rects {
@@ -132,9 +139,7 @@ proc device {name type x y params {orient 0}} {
             lappend pads $r
         }
     }
-    set all {}
-    dict for {layer rects} $s { if {$layer ne "checkpaint"} { set all [concat $all $rects] } }
-    set outer [union $all]
+    set outer [outerbox $s]
     set padbox [union $pads]
     set rec [dict create x $x y $y \
         diff [list [expr {$x+$dx1}] [expr {$y+$dy1}] [expr {$x+$dx2}] [expr {$y+$dy2}]] \
@@ -156,10 +161,7 @@ proc dev {name key} { global devices; return [dict get $devices $name $key] }
 # Width of a device's outer extent, from a trial cell
 proc devicewidth {type params} {
     set g [devicecell $type $params]
-    set s [magrects $g.mag]
-    set all {}
-    dict for {layer rects} $s { if {$layer ne "checkpaint"} { set all [concat $all $rects] } }
-    lassign [union $all] x1 y1 x2 y2
+    lassign [outerbox [magrects $g.mag]] x1 y1 x2 y2
     return [list $x1 $x2]
 }
 
@@ -171,25 +173,6 @@ proc gatebar {name} {
     set y [dev $name pady]
     rect m1 [expr {min($x1, [dev $name x] - 0.25)}] [expr {$y - 0.45}] \
             [expr {max($x2, [dev $name x] + 0.25)}] [expr {$y + 0.115}]
-}
-
-# Strap every second strip, starting at strip first, with a metal2 bar
-# between heights lo and hi (fractions of the diffusion's height).
-proc strap {name first lo hi} {
-    lassign [dev $name diff] dx1 dy1 dx2 dy2
-    set h [expr {$dy2 - $dy1}]
-    set y1 [expr {$dy1 + $lo * $h}]
-    set y2 [expr {$dy1 + $hi * $h}]
-    set strips [dev $name strips]
-    set xs {}
-    for {set i $first} {$i < [llength $strips]} {incr i 2} {
-        set sx [lindex $strips $i]
-        lappend xs $sx
-        rect m1 [expr {$sx-0.16}] $y1 [expr {$sx+0.16}] $y2
-        rect via1 [expr {$sx-0.13}] [expr {$y1+0.06}] [expr {$sx+0.13}] [expr {$y2-0.06}]
-    }
-    rect m2 [expr {[lindex $xs 0]-0.2}] $y1 [expr {[lindex $xs end]+0.2}] $y2
-    return [list $y1 $y2]
 }
 
 ### Tracks and stubs
@@ -224,12 +207,16 @@ proc drawtracks {} {
 # its net. Every riser is recorded; two risers of different nets that come
 # closer than the metal3 rule stop the script.
 set risers {}
+# Two risers closer than the metal3 rule, y1 <= y2 and ry1 <= ry2
+proc near {x y1 y2 rx ry1 ry2} {
+    return [expr {abs($rx - $x) < 0.81 && $y1 < $ry2 + 0.31 && $ry1 < $y2 + 0.31}]
+}
 proc riser {net x y1 y2} {
     global risers
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     foreach r $risers {
         lassign $r n rx ry1 ry2
-        if {abs($rx - $x) < 0.81 && $y1 < $ry2 + 0.31 && $ry1 < $y2 + 0.31} {
+        if {[near $x $y1 $y2 $rx $ry1 $ry2]} {
             if {$n ne $net} {
                 error "layout: riser of $net at $x crosses the riser of $n at $rx"
             }
@@ -242,6 +229,16 @@ proc riser {net x y1 y2} {
         }
     }
     lappend risers [list $net $x $y1 $y2]
+}
+# Whether a riser of net fits at x without coming near another net's
+proc riserfree {net x y1 y2} {
+    global risers
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    foreach r $risers {
+        lassign $r n rx ry1 ry2
+        if {$n ne $net && [near $x $y1 $y2 $rx $ry1 $ry2]} { return 0 }
+    }
+    return 1
 }
 proc stub {net x y} {
     global risers
@@ -664,15 +661,6 @@ wire MLU {{E vssa_low s0} {E vssa_low s30} {O load s15} {G iref s8} {R vssa_low 
 # feed down to the vssa pin. The other returns come to the pin along a
 # metal3 trunk from the channel's vssa track, so none of their current
 # flows in the array's bus or feed.
-proc riserfree {net x y1 y2} {
-    global risers
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    foreach r $risers {
-        lassign $r n rx ry1 ry2
-        if {$n ne $net && abs($rx - $x) < 0.81 && $y1 < $ry2 + 0.31 && $ry1 < $y2 + 0.31} { return 0 }
-    }
-    return 1
-}
 set trunky [expr {$busbottom - 3.0}]
 set pinx -2.0
 rect m3 [expr {$axis-1.5}] [expr {$trunky-1.5}] [expr {$axis+1.5}] [expr {$busy}]

@@ -6,9 +6,10 @@ netlist that the benches simulate. Magic gives one device a finger; this
 script merges the fingers that share all four nets, type and size into one
 multi-finger device (W summed, nf counted, junctions summed), as the
 schematic draws them, and names it after the schematic's device on the same
-nets, so that a bench's device probe reads the drawn device. A merged device takes one mismatch draw scaled by its
-whole area, as the schematic's devices do; Magic's own merge writes m=
-copies instead, which would share the draw of one finger.
+nets, so that a bench's device probe reads the drawn device. A merged
+device takes one mismatch draw scaled by its whole area, as the
+schematic's devices do; Magic's own merge writes m= copies instead, which
+would share the draw of one finger.
 
     python3 layout/extract.py [--gds FILE] [--out FILE]
 """
@@ -166,7 +167,7 @@ def main():
         lines = joined(flat)
     header = [l for l in lines if l.split() and l.split()[0].lower() == ".subckt"]
     if not header or header[0].split()[1] != CELL + "_flat":
-        raise SystemExit("extract: Magic's netlist has no subcircuit " + CELL)
+        raise SystemExit(f"extract: Magic's netlist has no subcircuit {CELL}_flat")
     found = header[0].split()[2:]
     if sorted(found) != sorted(ports):
         raise SystemExit(f"extract: layout pins {found} differ from the schematic's {ports}")
@@ -194,7 +195,10 @@ def main():
             used.add(name)
             if drain is not None and drain != e["d"]:
                 # Drain and source the schematic's way round
-                e = dict(e, d=e["s"], s=e["d"], ad=e["as"], pd=e["ps"], ps=e["pd"], **{"as": e["ad"]})
+                e = dict(e)
+                e["d"], e["s"] = e["s"], e["d"]
+                e["ad"], e["as"] = e["as"], e["ad"]
+                e["pd"], e["ps"] = e["ps"], e["pd"]
             f.write(f"{name} {e['d']} {g} {e['s']} {b} {model} W={e['w']:.4g} L={l:.4g} nf={e['nf']} "
                     f"ad={e['ad']:.5g} as={e['as']:.5g} pd={e['pd']:.5g} ps={e['ps']:.5g}\n")
         for n, words in enumerate(others):
