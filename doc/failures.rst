@@ -267,6 +267,24 @@ Upper clamp leaking with narrow fingers
    0.12; schematic runs of ``core_dc`` outside CI). The clamp keeps its four
    30 um fingers and is drawn taller than the rest of its row.
 
+Substrate capacitance landing on Y
+   The first extraction ran Magic on the layout with its device cells. Magic
+   then merged the cells' substrate nodes into one and named it after the
+   follower's isolated p-well, so every wire's capacitance to the substrate
+   (about 670 fF in all) was written to Y, and a bias bench's start-up
+   points moved with it. ``layout/extract.py`` now flattens the layout
+   before it extracts, as signoff's own extraction does; the substrate
+   capacitance then lands on vssa.
+
+Shield track left floating
+   The first vssa shield between D's and DB's tracks met the shield risers
+   on the axis only below the vssa track, where they had no via, so the
+   shield floated. The startup bench's operating point then found a
+   singular matrix and fell back to gmin stepping, and the keeper level read
+   31 mV low at tt. The shield risers now reach the vssa track, and
+   ``layout/extract.py`` stops on any net that Magic has to name itself,
+   since every net of the core is labelled.
+
 Bias start-up slowed by the drawn core
    On the extracted core the cascode bias ``ncas`` took 24.4 to 25.8 ns to
    settle within 2 mV after release, against 23.0 to 23.4 ns on the
