@@ -120,7 +120,7 @@ Without the network, A falls in every zero, the mirror draws the charge back fro
 
 ![Comparator core layout](doc/apc_core_layout.png)
 
-The core is 189.7 by 159.2 um (30,188 um2). It has two rows of devices, with a channel of metal2 tracks above and below the upper row; each terminal rises on a metal3 riser to its net's track.
+The core is 189.7 by 159.2 um (30,188 um2, signoff's figure in the sign-off run of commit c55149d). It has two rows of devices, with a channel of metal2 tracks above and below the upper row; each terminal rises on a metal3 riser to its net's track.
 
 | Part | How it is drawn |
 |---|---|
@@ -144,14 +144,14 @@ Drawing the core changed the circuit in four places, each recorded in `doc/failu
 - The bias block's cascode branch runs at 1.5 times its current, 135 uA at tt. On the extracted core, `ncas` otherwise settled in 24.4 to 25.8 ns, against the 24 ns before `rst_int` falls.
 - The wire estimates on D and DB in the analog top are 20 fF each, in place of 40 fF. They now cover the wires from the data driver to the core's pins and to the DAC pair, since the core's own 34 and 41 fF are extracted.
 
-Computed from the drawn geometry by the layout script at typical sheet resistance (metal2 0.125 and metal3 0.047 ohm/sq), with each device's 540 uA:
+Computed from the drawn geometry by the layout script (`make layout`, commit c55149d) at typical sheet resistance (metal2 0.125 and metal3 0.047 ohm/sq), with each device's 540 uA:
 
 | Figure | Value |
 |---|---|
 | Worst source drop that M1 and M2 do not share | 0.000 mV: every source strip carries one finger of each |
 | Largest source drop from the pin, shared by M1 and M2 | 0.40 mV (0.31 mV along the bus, 0.09 mV in the feed) |
 
-From the extracted netlist, D's and DB's coupling to the integrating nodes:
+From the extracted netlist of commit c55149d (the layout is unchanged since), D's and DB's coupling to the integrating nodes:
 
 | Net | D | DB |
 |---|---|---|
