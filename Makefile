@@ -5,7 +5,7 @@ CORNER ?= tt
 RATE ?= 1e9
 ZD ?= 0.5
 
-.PHONY: all rtl layout check signoff test loop long-gap compensation clean
+.PHONY: all rtl layout check signoff test loop long-gap compensation records plots clean
 
 all: rtl
 
@@ -53,9 +53,24 @@ loop: rtl
 long-gap: rtl
 	$(PYTHON) scripts/long_gap.py --corner $(CORNER)
 
+# Model records against rate, difference current and over 100 bursts, not part of CI
+records: layout
+	$(PYTHON) scripts/model_records.py --corner $(CORNER)
+
 clean:
 	rm -rf build
 
 # Decision point with and without the compensation network
 compensation:
 	bash scripts/compensation.sh $(CORNER)
+
+# Datasheet plots: the wake-up waveforms at tt on the drawn core, then every
+# plot whose input exists (the model's records, the last sign-off run)
+RECORDS = build/records/tt/records.json
+SIGNOFF_RUN = build/signoff/apc
+plots: layout
+	rm -rf build/plots/wakeup
+	signoff sim signoff/apc.toml plot_wakeup --corner tt --samples 0 -j 1 --out build/plots/wakeup
+	$(PYTHON) scripts/plots.py --wakeup build/plots/wakeup \
+		$$(test -f $(RECORDS) && echo --records $(RECORDS)) \
+		$$(test -d $(SIGNOFF_RUN)/spec/loop && echo --signoff $(SIGNOFF_RUN))

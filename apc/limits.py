@@ -1,4 +1,4 @@
-"""Corners of the locked limits."""
+"""Corners and kit of the locked limits."""
 
 import tomllib
 from pathlib import Path
@@ -6,7 +6,16 @@ from pathlib import Path
 LIMITS = Path(__file__).resolve().parent.parent / "signoff/apc.limits.toml"
 
 
+def read():
+    with open(LIMITS, "rb") as stream:
+        return tomllib.load(stream)
+
+
 def corners():
     """Corner names of the specification."""
-    with open(LIMITS, "rb") as stream:
-        return [corner["name"] for corner in tomllib.load(stream).get("corner", [])]
+    return [corner["name"] for corner in read().get("corner", [])]
+
+
+def kit():
+    """The kit that the specification names."""
+    return read()["kit"]

@@ -1,68 +1,48 @@
 """Whole loop at one corner, 1 Gb/s, zero density 0.5, 32-bit bursts, against the model."""
 
-import os
-import re
-import subprocess
 import sys
-from pathlib import Path
+
+from model import bench, spice
+from model import burst as bursts
+from model import loop as model_loop
+from model.parameters import ParameterError
 
 from . import loop, results
 
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def inline(path, seen=()):
-    """The lines of a deck file with its .include files written out in place."""
-    lines = []
-    for line in path.read_text().splitlines():
-        match = re.match(r"\.include\s+(\S+)", line, re.I)
-        if not match:
-            lines.append(line)
-            continue
-        other = (path.parent / match[1]).resolve()
-        if other not in seen:
-            lines += inline(other, (*seen, path))
-    return lines
-
-
-def deck_text(header, netlist, counter):
-    """The loop64 deck with 32-bit bursts, the corner's header and the signed-off cells."""
-    body = "\n".join(line for line in inline(ROOT / "benches/loop64.sp")[1:] if line.strip().lower() != ".end")
-    body = body.replace("$ROOT/build/rtl/apc_ctrl.vvp", counter)
-    # The header and the cells come first, since ngspice keeps a subcircuit's first definition
-    return "\n".join(["* Whole loop, 32-bit bursts", f".include {header}", f".include {netlist}", body,
-                      ".param rate=1e9 zd=0.5 nbits=32", ".end"])
+START_CODE = 26
+BURSTS = 8
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    supply = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    deck = folder / "loop32.sp"
+    folder, header, netlist, corner, supply, temperature = bench.corner_run()
+
+    # The model's codes first, from its own block benches at this corner
+    try:
+        parameters, _ = bench.measure(folder, header, netlist, corner, supply, temperature)
+        burst = bursts.Burst(1e9, 0.5, 32)
+        model_codes = model_loop.codes(parameters, burst, START_CODE, BURSTS)
+    except (spice.SimulationError, results.MissingFigure, ParameterError, ValueError) as error:
+        sys.exit(f"loop: the model failed: {error}")
+    parameters.save(folder / "parameters.json")
+    for number, code in enumerate(model_codes, 1):
+        print(f"model_code_burst{number} = {code}")
 
     # Link the counter into the run folder, since ngspice lowers the case of a path it hands to Icarus
     counter = folder / "apc_ctrl.vvp"
     counter.unlink(missing_ok=True)
-    counter.symlink_to(ROOT / "build/rtl/apc_ctrl.vvp")
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], "./apc_ctrl.vvp"))
-    print(f"loop: simulating the whole loop at {corner}", file=sys.stderr)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "loop32.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        sys.exit(f"loop: ngspice failed, see {folder}/loop32.log")
-    try:
-        codes = loop.burst_codes(done.stdout, supply)
-    except (results.MissingFigure, ValueError) as error:
-        sys.exit(f"loop: {error}")
-    for burst, code in enumerate(codes, 1):
-        print(f"code_burst{burst} = {code}")
+    counter.symlink_to(spice.ROOT / "build/rtl/apc_ctrl.vvp")
 
-    # Score against the model's codes at this corner
+    # The whole loop on transistors
+    print(f"loop: simulating the whole loop at {corner}", file=sys.stderr, flush=True)
     try:
-        from . import model
-    except ImportError:
-        sys.exit("loop: the per-burst model is not built yet, so code_error_lsb has no reference")
-    model_codes = model.loop_codes(corner)
+        _, log = spice.simulate("benches/loop64.sp", folder, "loop32", header, netlist,
+                                {"rate": 1e9, "zd": 0.5, "nbits": 32},
+                                {"$ROOT/build/rtl/apc_ctrl.vvp": "./apc_ctrl.vvp"})
+        codes = loop.burst_codes(log, supply)
+    except (spice.SimulationError, results.MissingFigure, ValueError) as error:
+        sys.exit(f"loop: {error}")
+    for number, code in enumerate(codes, 1):
+        print(f"code_burst{number} = {code}")
     print(f"code_error_lsb = {loop.error_against_model(codes, model_codes)}")
 
 

@@ -1,0 +1,1 @@
+"""Per-burst model of the APC comparator and loop."""
