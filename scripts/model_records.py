@@ -90,10 +90,18 @@ def records(designs):
 
 
 def failing_rate(errors, excess=PAPER_EXCESS_UA):
-    """The lowest rate at which a monitor current `excess` above the reference no longer decides high."""
+    """The rate above which a monitor current `excess` above the reference no longer decides high,
+    interpolated on a straight line between the two listed rates that straddle it."""
+    previous = None
     for rate, error in zip(RATES, errors):
-        if error is None or error >= excess:
+        if error is None:
             return rate
+        if error >= excess:
+            if previous is None:
+                return rate
+            low_rate, low_error = previous
+            return low_rate + (rate - low_rate) * (excess - low_error) / (error - low_error)
+        previous = rate, error
     return None
 
 
@@ -109,7 +117,7 @@ def report(result, corner):
     print(f"records: rate above which {PAPER_EXCESS_UA} uA of excess monitor current no longer decides high")
     for zd, paper in PAPER_FAILING_RATE.items():
         found = {name: failing_rate(sweep[str(zd)]) for name, sweep in result["rate_sweep"].items()}
-        text = ", ".join(f"{name} {'none up to 1 Gb/s' if rate is None else f'{rate / 1e6:g} Mb/s'}"
+        text = ", ".join(f"{name} {'none up to 1 Gb/s' if rate is None else f'{rate / 1e6:.0f} Mb/s'}"
                          for name, rate in found.items())
         print(f"  zero density {zd:g}: {text}; the reference paper's conventional comparator {paper / 1e6:g} Mb/s")
     index = RATES.index(DIFFERENCE_RATE)

@@ -1,15 +1,16 @@
 * Model bench: edge charge, mirror current and capacitance of X
 * Two short bursts at 1 Gb/s and code 30, one with the monitor current 18 uA
 * above the laser's settled code-30 current and one 18 uA below it. Each burst
-* is ten isolated ones (1010...) and then one long run of sixteen ones. X - R
+* is six isolated ones (1010...) and then one long run of sixteen ones. X - R
 * is printed in the middle of each one and of each zero between D's own
-* crossings of mid-supply, and its slope through the middle of the long run. The model's command
-* splits these into integration, charge per edge and mirror current.
+* crossings of mid-supply, and its slope through the middle of the long run.
+* The model's command splits these into integration, charge per edge and
+* mirror current.
 .include ../../circuits/apc_analog.sp
 .include ../lib/laser.sp
 .option klu
 
-.param step=18 pulses=10 ones=16
+.param step=18 pulses=6 ones=16
 .param tbit=1n edge=50p
 .param burstbits={2*pulses+ones}
 
