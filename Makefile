@@ -46,11 +46,11 @@ signoff: rtl layout
 test: check signoff
 
 # Whole loop at one corner, printing the code after each burst
-loop: rtl
+loop: rtl layout
 	$(PYTHON) scripts/loop.py --corner $(CORNER) --rate $(RATE) --zd $(ZD)
 
 # Decision point after a parked gap of 125 us, not part of CI
-long-gap: rtl
+long-gap: rtl layout
 	$(PYTHON) scripts/long_gap.py --corner $(CORNER)
 
 # Model records against rate, difference current and over 100 bursts, not part of CI

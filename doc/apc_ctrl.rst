@@ -117,16 +117,14 @@ sky130hd at 4 ns, with 100 ps of clock uncertainty and a 5 % derate. The slow
 corner is the kit's ss library at 1.60 V and -40 C, the fast corner its ff
 library at 1.95 V and -40 C.
 
-========== ===============================================================
-Port       Budget
-========== ===============================================================
-burst_en   Arrives within 1.6 ns of the edge
-dec        Arrives within 2.6 ns of the edge that raised ``strobe``
-outputs    Settle 1.5 ns before the next edge
-rst_n,     Reach their flops within one period; no hold check
-pwr_dn,
-init
-========== ===============================================================
+===================== ====================================================
+Port                  Budget
+===================== ====================================================
+burst_en              Arrives within 1.6 ns of the edge
+dec                   Arrives within 2.6 ns of the edge that raised ``strobe``
+outputs               Settle 1.5 ns before the next edge
+rst_n, pwr_dn, init   Reach their flops within one period; no hold check
+===================== ====================================================
 
 The strobe, the latch and ``dec`` share one cycle. At the slow corner
 ``strobe`` reaches its pin 1.9 ns after the edge, so the latch has 0.7 ns

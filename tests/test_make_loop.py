@@ -81,3 +81,12 @@ def test_codes_are_read_as_the_run_goes(tmp_path):
     log.write_text(log.read_text() + "loop_code_burst2 = 28\n")
     assert loop_script.new_codes(tmp_path, seen) == [(2, "28")]
     assert loop_script.new_codes(tmp_path, seen) == []
+
+
+@pytest.mark.parametrize("target", ["loop", "long-gap", "records", "plots"])
+def test_simulating_targets_build_the_drawn_core(target):
+    # With every target remade, the plan must draw and extract the core that the benches simulate
+    done = subprocess.run(["make", "-n", "-B", target], cwd=ROOT, capture_output=True, text=True, check=True)
+    print(f"make -n -B {target}:", done.stdout.count("\n"), "lines")
+    assert "layout/apc_core.tcl" in done.stdout
+    assert "layout/extract.py" in done.stdout
