@@ -297,142 +297,16 @@ simulated from its schematic, and the extracted column the transistor figure
 with the comparator core simulated from its extracted layout and the other
 blocks from their schematics. A dash marks a figure that its column's source
 does not give. Limits are the specification's, or the project's own where
-the specification sets none. In this draft the figures are left blank until
-the run named above each table is made.
+the specification sets none. The tables are written by
+``scripts/datasheet_tables.py`` from the runs that each names.
 
-Decision point
-~~~~~~~~~~~~~~
-
-From RUN. The error is the monitor current at which the decision flips, less
-the current into ``iref``, with 64-bit bursts and no trim. The mismatch is the
-sigma of 30 fixed-seed samples at tt and at ss_cold, held to a third of the
-specification's 40 uA at 3 sigma (goal 25 uA). The model's agreement is the
-model's decision point less the extracted core's at each corner.
-
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-| Parameter                  | Conditions                         | Limit      | Unit | Model              | Schematic          | Extracted core     |
-|                            |                                    |            |      +------+------+------+------+------+------+------+------+------+
-|                            |                                    |            |      | Min  | Typ  | Max  | Min  | Typ  | Max  | Min  | Typ  | Max  |
-+============================+====================================+============+======+======+======+======+======+======+======+======+======+======+
-| Decision-point error       | 500 Mb/s, zero density 0           | -15 to +15 | uA   |      |      |      |      |      |      |      |      |      |
-|                            +------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-|                            | 500 Mb/s, zero density 0.25        | -15 to +15 | uA   |      |      |      |      |      |      |      |      |      |
-|                            +------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-|                            | 500 Mb/s, zero density 0.5         | -15 to +15 | uA   |      |      |      |      |      |      |      |      |      |
-|                            +------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-|                            | 500 Mb/s, zero density 0.75        | -15 to +15 | uA   |      |      |      |      |      |      |      |      |      |
-|                            +------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-|                            | 1 Gb/s, zero density 0             | -15 to +15 | uA   |      |      |      |      |      |      |      |      |      |
-|                            +------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-|                            | 1 Gb/s, zero density 0.25          | -15 to +15 | uA   |      |      |      |      |      |      |      |      |      |
-|                            +------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-|                            | 1 Gb/s, zero density 0.5           | -15 to +15 | uA   |      |      |      |      |      |      |      |      |      |
-|                            +------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-|                            | 1 Gb/s, zero density 0.75          | -15 to +15 | uA   |      |      |      |      |      |      |      |      |      |
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-| Decision-point mismatch,   | 1 Gb/s, zero density 0.5; tt and   | 13.3 max   | uA   | –    | –    | –    |      |      |      |      |      |      |
-| sigma of 30 samples        | ss_cold                            | (goal 8.3) |      |      |      |      |      |      |      |      |      |      |
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-| Model against transistors, | 1 Gb/s, zero density 0.5; model    | -5 to +5   | uA   | –    | –    | –    | –    | –    | –    |      |      |      |
-| decision point             | minus extracted core               |            |      |      |      |      |      |      |      |      |      |      |
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-
-Loop
-~~~~
-
-From RUN. Each loop runs the whole macro with the counter on transistors,
-starting 4 codes below balance at code 26. The loop at typical is held to
-code 30, and the loop at every corner to the codes that the model takes at
-that corner.
-
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-| Parameter                  | Conditions                         | Limit      | Unit | Model              | Schematic          | Extracted core     |
-|                            |                                    |            |      +------+------+------+------+------+------+------+------+------+
-|                            |                                    |            |      | Min  | Typ  | Max  | Min  | Typ  | Max  | Min  | Typ  | Max  |
-+============================+====================================+============+======+======+======+======+======+======+======+======+======+======+
-| Whole loop at typical,     | 500 Mb/s, zero density 0; tt only  | 1 max      | LSB  | –    | –    | –    | –    |      | –    | –    |      | –    |
-| largest distance from code |                                    |            |      |      |      |      |      |      |      |      |      |      |
-| 30 over bursts 6 to 8      |                                    |            |      |      |      |      |      |      |      |      |      |      |
-|                            +------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-|                            | 500 Mb/s, zero density 0.5; tt     | 1 max      | LSB  | –    | –    | –    | –    |      | –    | –    |      | –    |
-|                            | only                               |            |      |      |      |      |      |      |      |      |      |      |
-|                            +------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-|                            | 500 Mb/s, zero density 0.75; tt    | 1 max      | LSB  | –    | –    | –    | –    |      | –    | –    |      | –    |
-|                            | only                               |            |      |      |      |      |      |      |      |      |      |      |
-|                            +------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-|                            | 1 Gb/s, zero density 0; tt only    | 1 max      | LSB  | –    | –    | –    | –    |      | –    | –    |      | –    |
-|                            +------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-|                            | 1 Gb/s, zero density 0.5; tt only  | 1 max      | LSB  | –    | –    | –    | –    |      | –    | –    |      | –    |
-|                            +------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-|                            | 1 Gb/s, zero density 0.75; tt only | 1 max      | LSB  | –    | –    | –    | –    |      | –    | –    |      | –    |
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-| Whole loop at every        | 1 Gb/s, zero density 0.5, 32-bit   | 1 max      | LSB  | –    | –    | –    |      |      |      |      |      |      |
-| corner, largest distance   | bursts                             |            |      |      |      |      |      |      |      |      |      |      |
-| over bursts 6 to 8 from    |                                    |            |      |      |      |      |      |      |      |      |      |      |
-| the model's codes of       |                                    |            |      |      |      |      |      |      |      |      |      |      |
-| bursts 5 to 8              |                                    |            |      |      |      |      |      |      |      |      |      |      |
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-
-Wake-up and supply
-~~~~~~~~~~~~~~~~~~
-
-From RUN. Wake-up is read from the settled power-down state with the release
-sequence of section Power-down and wake-up. The mirror's settling is read on
-the DAC's total output current, whose units copy the mirror's input on the
-same lines. Supply currents are read from transients, and the reference's own
-current and the DAC's output current stay outside ``vdda``.
-
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-| Parameter                  | Conditions                         | Limit      | Unit | Model              | Schematic          | Extracted core     |
-|                            |                                    |            |      +------+------+------+------+------+------+------+------+------+
-|                            |                                    |            |      | Min  | Typ  | Max  | Min  | Typ  | Max  | Min  | Typ  | Max  |
-+============================+====================================+============+======+======+======+======+======+======+======+======+======+======+
-| Wake-up time, release to   | pwr_dn release from the settled    | 25 max     | ns   | –    | –    | –    |      |      |      |      |      |      |
-| mirror current within 2 %  | power-down state                   |            |      |      |      |      |      |      |      |      |      |      |
-| of final                   |                                    |            |      |      |      |      |      |      |      |      |      |      |
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-| Bias nodes within 2 mV of  | pwr_dn release; rst_int falls 24   | 24 max     | ns   | –    | –    | –    |      |      |      |      |      |      |
-| final                      | ns after it                        |            |      |      |      |      |      |      |      |      |      |      |
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-| Decision-point error of    | 1 Gb/s, zero density 0.5, 64-bit   | -15 to +15 | uA   | –    | –    | –    |      |      |      |      |      |      |
-| the first burst after      | burst starting 32 ns after release |            |      |      |      |      |      |      |      |      |      |      |
-| release                    |                                    |            |      |      |      |      |      |      |      |      |      |      |
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-| Active supply current,     | 1 Gb/s, zero density 0.5, DAC      | 1500 max   | uA   | –    | –    | –    | –    |      | –    | –    |      | –    |
-| vdda                       | output excluded; tt only           |            |      |      |      |      |      |      |      |      |      |      |
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-| Power-down supply current, | data toggling at 1 Gb/s; ff_hot    | 5 max      | uA   | –    | –    | –    | –    | –    |      | –    | –    |      |
-| vdda                       | (1.98 V, 85 C) only                |            |      |      |      |      |      |      |      |      |      |      |
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-
-Blocks
-~~~~~~
-
-From RUN. The latch and the DAC are not drawn, so their figures come from
-their schematics in every run. The rest level is read on the core with its
-reset closed and no monitor current.
-
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-| Parameter                  | Conditions                         | Limit      | Unit | Model              | Schematic          | Extracted core     |
-|                            |                                    |            |      +------+------+------+------+------+------+------+------+------+
-|                            |                                    |            |      | Min  | Typ  | Max  | Min  | Typ  | Max  | Min  | Typ  | Max  |
-+============================+====================================+============+======+======+======+======+======+======+======+======+======+======+
-| Latch trip point, x - r at | 10.5 pF on x, 2 pF on r            | -1 to +1   | mV   | –    | –    | –    |      |      |      | –    | –    | –    |
-| which dec flips            |                                    |            |      |      |      |      |      |      |      |      |      |      |
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-| Latch delay, strobe to dec | 1 mV overdrive                     | 2 max      | ns   | –    | –    | –    |      |      |      | –    | –    | –    |
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-| Rest level V_R             | reset closed, no monitor current   | –          | mV   | –    | –    | –    |      |      |      |      |      |      |
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-| DAC LSB                    | code sweep 0 to 63, iout           | –          | uA   | –    | –    | –    |      |      |      | –    | –    | –    |
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
-| DAC current at code 30     | iout, data high                    | –          | uA   | –    | –    | –    |      |      |      | –    | –    | –    |
-+----------------------------+------------------------------------+------------+------+------+------+------+------+------+------+------+------+------+
+.. include:: datasheet_figures.rst
 
 Counter
 ~~~~~~~
 
-From RUN. The counter's current sits on ``vddd`` and is the flow's estimate
+From the sign-off run of commit 4fa2aea (the ``flow`` and ``logic``
+benches). The counter's current sits on ``vddd`` and is the flow's estimate
 from the standard cells' Liberty files after routing, not a transistor
 simulation. The kit has no 85 C library, so the leakage is read at 100 C and
 1.95 V, which overstates it. Its logic is checked by a self-checking testbench
@@ -443,14 +317,14 @@ at the flow's slow corner (ss, 1.60 V, -40 C) and fast corner (ff, 1.95 V,
 =============================================== ================================= ======== ========
 Figure                                          Conditions                        Limit    Result
 =============================================== ================================= ======== ========
-Counter current, clock running                  tt, 25 C, 1.80 V, 250 MHz,        –
+Counter current, clock running                  tt, 25 C, 1.80 V, 250 MHz,        –        299 uA
                                                 inputs quiet
-Counter current, clock stopped                  ff, 100 C, 1.95 V                 –
-Testbench failures                              Icarus                            0
-Unknown outputs after reset                     Icarus, ``dec`` unknown           0
-Routing and DRC violations                      after the stock flow              0
-Setup slack                                     slow and fast corners, 5 % derate 0 ns min
-Hold slack                                      slow and fast corners, 5 % derate 0 ns min
+Counter current, clock stopped                  ff, 100 C, 1.95 V                 –        0.94 uA
+Testbench failures                              Icarus                            0        0
+Unknown outputs after reset                     Icarus, ``dec`` unknown           0        0
+Routing and DRC violations                      after the stock flow              0        0
+Setup slack                                     slow and fast corners, 5 % derate 0 ns min 0.081 ns
+Hold slack                                      slow and fast corners, 5 % derate 0 ns min 0.137 ns
 =============================================== ================================= ======== ========
 
 Beyond the specification
@@ -481,12 +355,9 @@ What is not met
 ---------------
 
 The items below stand on the pending list, ``signoff/pending``. Figures are
-from the sign-off run of commit c55149d, with the comparator core simulated
+from the sign-off run of commit 4fa2aea, with the comparator core simulated
 from its extracted layout.
 
-- The loop at every corner was simulated and its codes printed, but its row
-  had no reference codes, because that run had no per-burst model. The
-  model's agreement with the transistors was not measured either.
 - The active supply current is 1788 uA at tt against the specification's
   1500 uA, after three recorded attempts at a constant follower current. The
   two that brought it down to 1406 uA disturbed the mirror's bias lines,
@@ -502,31 +373,36 @@ from its extracted layout.
 - Run once at the crossings of the specification's ranges, on the schematic
   of commit 2581063, the biases took 24.8 ns to settle at ff, 85 C and
   1.62 V (limit 24 ns), and the upper clamp passed 0.43 uA there (limit
-  0.12 uA). Neither is mended yet.
+  0.12 uA). Neither is mended yet, and the crossings have not been run again
+  on the drawn core.
 - At release ``ncas`` falls to about 0.6 V before the bias block's master
   conducts, and Y, X and R dip by 83 to 117 mV. The first burst after
-  wake-up then decides 1.8 to 8.5 uA away from a later one, though within
-  its row (Design review, section Changed plan, case N1).
+  wake-up then decides 11.5 uA from the reference at sf, within its row but
+  7.5 uA from the same corner's steady-state decision (Design review, section
+  Changed plan, case N1).
 - While D and DB overlap, X is tied to Y, which cuts the decision slope to
-  about 40 % of the ideal integrator's. Every voltage error at the strobe
-  therefore counts about 2.4 times more in current (Design review, section
+  about 44 % of the ideal integrator's. Every voltage error at the strobe
+  therefore counts about 2.3 times more in current (Design review, section
   Changed plan, case N2).
 - The switch node A rises about 40 mV for 100 ps at each edge at sf, which no
-  row reads, and dips up to 48.7 mV below its level in the ones at ff_hot,
+  row reads, and dips up to 48.6 mV below its level in the ones at ff_hot,
   close to the project's 50 mV. Its cause is not found yet (Design review,
   section Changed plan, case N5).
-- At ss_cold the lower clamp's rest current and the latch's kickback move X -
-  R between the strobes of the trip search, so the decision figures there
-  carry about 0.5 uA from the search.
+- At ss_cold the lower clamp's rest current and the latch's kickback move
+  X - R between the strobes of the trip search, so the decision figures there
+  carry about 0.5 uA from the search, and the model, whose latch deck has no
+  leakage, sits 1.6 uA from the transistors there.
+- The whole CI run took 103 CPU-minutes against the project's aim of 100.
 
 Plots
 -----
 
 ``make plots`` simulates the wake-up waveforms at tt and draws every plot
 whose input exists. The decision and loop-noise plots come from the model's
-records at tt (``make records``), the corner plot from the sign-off run's loop
-bench, and the wake-up plot from its own bench on the extracted core. Each plot names its
-source along its bottom edge.
+records at tt (``make records``, run on commit 90e5264), the corner plot from
+the loop bench of the sign-off run of commit 4fa2aea, and the wake-up plot
+from its own bench on the extracted core (commit 90e5264). Each plot names
+its source along its bottom edge.
 
 Decision-point error against data rate, compensated (solid) and without the
 compensation switch (dashed), with the specification's band shaded:

@@ -7,10 +7,13 @@ circuit was reviewed from its waveforms (cases L1 to L10), and the changes
 that followed were reviewed once more by a reviewer who had only the
 specification and the changed plan (cases N1 to N6). Each row gives the
 failing case, its severity, the fix and the test or run that covers it, with
-that run's result now. Results are from schematic simulation, in the sign-off
-run of commit 86d5687 (``signoff run signoff/apc.toml``, CI's clean clone on
-this machine) unless another run is named; C4 and L10 are from the drawn
-core.
+that run's result now. Results are from the sign-off run of commit 4fa2aea,
+the whole ``.ci/run`` in a clean clone on this machine, unless another run is
+named. In that run the comparator core is simulated from its extracted layout
+and every other block from its schematic. ``apc`` ended SIGNOFF OPEN with
+only the rows on the pending list failing, ``core`` ended SIGNOFF PASS, and
+every planted fault was caught (three of three in ``apc``, one of one in
+``core``).
 
 Plan
 ----
@@ -37,7 +40,10 @@ Plan
        does not shut it.
      - ``core_dc`` at every corner (both overdrives at V_R); ``decision`` at
        every corner
-     - Overdrives 171 mV (NMOS) and 128 mV (PMOS) at ss_cold, the worst corner; decision-point error within -4.84 to +0.86 uA at every corner, rate and zero density
+     - Overdrives 172 mV (NMOS) and 126 mV (PMOS) at ss_cold, the worst
+       corner; decision-point error within -4.52 to +0.95 uA at every corner,
+       rate and zero density, the worst at ss_cold, 1 Gb/s and zero density
+       0.75
    * - R2
      - A MOS diode and a DB-gated device from 1.62 V cannot carry 540 uA and
        hold A at slow and cold; A sags in each zero and charge is shared at
@@ -55,8 +61,11 @@ Plan
      - Wrong figure
      - The score is the distance from each code of bursts 6 to 8 to the
        nearest code that the model takes in bursts 5 to 8.
-     - ``tests/test_loop.py`` (scoring on known sequences, both orders)
-     - Passes; the ``loop`` bench itself waits for the model
+     - ``tests/test_loop.py`` (scoring on known sequences, both orders);
+       ``loop`` at every corner (row ``loop_corners``)
+     - The scoring test passes. The ``loop`` bench scores the transistor loop
+       against the model's codes at every corner, 0 LSB at all five, with
+       model and transistors both at 27 28 29 30 29 30 29 30
    * - R4
      - Nothing resets X or samples R after power-down release or reset, and X
        drifts while the biases are off.
@@ -66,7 +75,11 @@ Plan
        cycles after a synchronised ``pwr_dn`` release.
      - ``logic`` bench (``pwr_dn`` at gap cycles 1, 4 and 7 and mid-burst);
        ``wakeup`` at every corner
-     - Logic bench: 0 failures. Wake-up: mirror current within 2 % in 15.4 to 15.9 ns, first burst -7.98 to +0.48 uA at every corner
+     - The logic bench reports 0 failures in 179607 checks. After wake-up the
+       mirror current is within 2 % in 15.6 to 16.7 ns (ss_cold the slowest),
+       and the first burst decides -11.49 uA (sf) to -2.63 uA. The first
+       wake-up run at sf took its operating point from ngspice's transient
+       fallback, which the sign-off notes
    * - R5
      - With ``iref`` released in power-down the bench's 540 uA source has
        nowhere to go.
@@ -74,14 +87,17 @@ Plan
      - The bench's reference is switched off by ``pwr_dn``; the macro pulls
        ``iref`` to vssa.
      - ``powerdown`` prints ``iref_pin_mv`` beside ``idd_ua``
-     - 3.50 uA at ff_hot with data toggling at 1 Gb/s; iref pin under 1 uV
+     - 3.34 uA at ff_hot with data toggling at 1 Gb/s; ``iref`` pin under 1 uV
+       at every corner
    * - R6
      - Nothing limits X upward at code 63, so X passes vdda.
      - Breaks the voltage rule
      - An upper clamp, a PMOS from X to vssa whose gate is one replica Vsg
        below vdda, sinks the excess once X nears vdda.
      - ``overload`` (codes 63 and 0, all ones, 500 Mb/s)
-     - Highest X 6.8 mV under vdda at ss_cold; at ff_hot the mirror is 23.3 mV short of saturation under the lower clamp at code 0 (pending)
+     - Highest X 6.2 mV under vdda at ss_cold; lowest X 525 mV at sf. At
+       ff_hot the mirror is 28.6 mV short of saturation under the lower clamp
+       at code 0 (pending)
    * - R7
      - At 500 Mb/s and zero density 0 the gain is 12.2 mV/uA, so a wide
        straddle drives X into a clamp and biases the interpolation.
@@ -90,7 +106,8 @@ Plan
        point when it falls outside; the working range is V_R +/- 250 mV.
      - ``decision`` prints ``x_swing_mv`` (row ``decision_x_swing``);
        ``core_dc`` reads the clamps across the range
-     - Largest swing of X 80 mV (sf, 500 Mb/s, zero density 0)
+     - Largest swing of X 151 mV (ff_hot, 500 Mb/s, zero density 0), against
+       the 250 mV working range
    * - R8
      - An LVT clamp tied to vdda cannot carry 540 uA before the mirror's
        compliance and leak under 0.12 uA at rest.
@@ -98,7 +115,9 @@ Plan
      - The clamp's gate comes from a replica of the clamp on a level set above
        the mirror's compliance; its drain is on vdda.
      - ``core_dc`` (clamp current at rest and at V_R - 250 mV)
-     - Not met: the clamp passes 0.33 uA at rest and 439 uA at V_R - 250 mV at ss_cold; three attempts are recorded in ``signoff/pending`` (case L3)
+     - Not met. The clamp passes 0.33 uA at rest and 439 uA at V_R - 250 mV
+       at ss_cold; three attempts are recorded in ``signoff/pending`` (case
+       L3)
    * - R9
      - The data driver was budgeted at 400 uA, but the gate loads need 0.6 to
        0.9 mA at 1 Gb/s.
@@ -106,7 +125,9 @@ Plan
      - S1 sized first; one driver pair drives S1, the compensation switch and
        the DAC pair.
      - ``supply`` at typical
-     - 1406 uA at tt (``supply``)
+     - 1788 uA at tt for the whole macro (``supply``), against 1500 uA and
+       on the pending list as ``active_current``; the bench prints no figure
+       for the driver alone
    * - C1
      - Reset ended 32 ns after each burst, so X and R floated through long
        gaps and the decision point drifted with leakage.
@@ -114,7 +135,12 @@ Plan
      - The counter holds ``rst_int`` and ``smp`` high whenever no burst runs
        and releases the node on ``burst_en``, two cycles before the first bit.
      - ``logic`` bench (long idle gaps, too-short gaps)
-     - Logic bench: 0 failures over long idle and too-short gaps. ``make long-gap`` (not in CI): -5.48 uA at tt and -4.92 uA at ss_cold after 125 us parked (schematic of commit 2581063), against -3.74 and -3.28 uA in steady state (``doc/long_gap.rst``)
+     - The logic bench reports 0 failures over idle gaps of up to 5000 cycles
+       and over too-short gaps. ``make long-gap``, which is not in CI, decided
+       -5.48 uA at tt and -4.92 uA at ss_cold after 125 us parked, on the
+       schematic of commit 2581063, against -3.74 and -3.28 uA in steady state
+       in the sign-off run of commit 86d5687 (record Decision after a long
+       gap)
    * - C2
      - S1 conducts for a shorter time than the DAC pulse at slow and cold,
        which alone exceeds the limit.
@@ -124,7 +150,9 @@ Plan
        same D and DB nodes, so both hand over at one instant. D and DB overlap
        high, so that neither pair's common node dips.
      - ``decision`` at every corner
-     - S1 against the DAC pulse within 2.16 ps (``databuf_edges``)
+     - S1 against the DAC pulse within 3.38 ps at sf, and D and DB cross at
+       least 719 mV above mid-supply (ss_cold), in ``databuf_edges``; the
+       decision rows hold at every corner
    * - C3
      - The decision figure is read from the node voltage at the strobe, so
        latch kickback and offset escape it.
@@ -133,7 +161,7 @@ Plan
        search of nine strobes, with the real capacitances on X and R, and
        interpolates the straddling pair to it.
      - ``decision`` at every corner and in every mismatch sample
-     - Trip voltages 0.52 to 1.65 mV at the corners and -6.0 to +9.7 mV in
+     - Trip voltages 0.43 to 0.91 mV at the corners and -20.6 to +10.1 mV in
        the mismatch samples; the post script rejects a search that decides all
        one way or whose final bracket contradicts itself
    * - C4
@@ -145,8 +173,11 @@ Plan
        there simulates its extracted netlist at every corner and in every
        mismatch sample. ``signoff/core.toml`` (kind analog) checks its DRC,
        LVS and extraction and runs ``core_decision_error`` on it.
-     - Sign-off runs of commit c55149d, both configurations
-     - Closed: DRC and LVS clean, every row on the extracted core
+     - Both configurations in the sign-off run
+     - Closed. DRC is clean, LVS matches 29 devices and 14 ports, and
+       ``core_decision_error`` reads -4.92 uA at worst (ss_cold, 1 Gb/s and
+       zero density 0.75); every ``apc`` bench that holds the core simulates
+       its extracted netlist
 
 First whole circuit
 -------------------
@@ -172,7 +203,9 @@ First whole circuit
        three unit copies; the follower gate's hold capacitor returns to a node
        lifted to vdda at release.
      - ``startup`` (own row ``startup_settle``) and ``wakeup`` at every corner
-     - Every bias node within 2 mV in 23.0 to 23.4 ns; mirror current within 2 % in 15.4 to 15.9 ns; first burst -7.98 to +0.48 uA
+     - Every bias node within 2 mV in 22.1 to 23.8 ns (fs the slowest,
+       against 24 ns); mirror current within 2 % in 15.6 to 16.7 ns (ss_cold);
+       first burst -11.49 uA (sf) to -2.63 uA
    * - L2
      - Neither switch conducted at the D/DB crossing, so A dipped 120 to
        200 mV at every 1 Gb/s edge, and the follower's current stepped from
@@ -186,7 +219,10 @@ First whole circuit
      - ``decision`` at every corner, own rows ``decision_hold_transient``,
        ``decision_dip``, ``decision_cascode_margin``; ``dac_edges`` (own row
        ``dac_sum_dip``)
-     - A's dip 2.8 to 28.6 mV; A in zeros against ones -1.6 to +3.6 mV; cascode margin at least 392 mV
+     - A's dip 17.8 to 48.6 mV, the deepest at ff_hot, 1 Gb/s and zero
+       density 0.5, against 50 mV; A in zeros against ones -3.3 to +0.6 mV
+       (ff_hot); cascode margin at least 373 mV (fs); the DAC pair's common
+       node dips 74.6 mV at most (sf), against 100 mV
    * - L3
      - At ss_cold the mirror's margin and the lower clamp's leakage rows cannot
        both hold with the clamp level where it is.
@@ -195,7 +231,8 @@ First whole circuit
        ``signoff/pending``; the upper clamp's diode was resized and now holds
        its row.
      - ``core_dc``, ``overload`` at every corner
-     - Upper clamp 0.119 uA at sf, met; the lower clamp's rows and the clamped mirror margin stay pending
+     - Upper clamp 0.117 uA at sf, met. The lower clamp's rows and the
+       clamped mirror margin (-28.6 mV at ff_hot) stay pending
    * - L4
      - The bench's reference was a behavioural source on 3.3 V, so ``iref``
        could rise above vdda at wake-up.
@@ -205,7 +242,7 @@ First whole circuit
        corners, as a plain on-chip mirror would; every figure is referred to
        the measured pin current.
      - ``wakeup``, ``startup``, ``powerdown``
-     - As L1
+     - As L1; the reference delivers 507 to 562 uA over the corners
    * - L5
      - CI took 171 CPU-minutes, about 90 minutes on two cores.
      - Blocks landing later
@@ -225,18 +262,23 @@ First whole circuit
        33 to 55 s at different hours of one day on this machine, and the
        decision runs averaged 34 s in the run of 39591cc against 27 s in that
        of c4b1fbe with the same deck, so these figures carry about 25 %.
+       15.2 min and 103 CPU-minutes of user time at commit 4fa2aea, which is
+       over the aim of 100 CPU-minutes. The model bench added about 4 minutes
+       of simulation, and the loop bench's own model measurement about 2 more.
    * - L6
      - Benches read ``@m`` probes inside the core, which extraction renumbers.
      - Crash once drawn
      - ``decision``, ``wakeup`` and ``startup`` read nets and bench-side
        currents; the decision bench reads the cascode's saturation voltage
        from a bench-side replica on the same nets. ``core_dc``'s clamp
-       currents are the forcing source's current. ``core_dc``'s overdrives and
-       margins and ``overload``'s margin still read device probes, and their
-       decks say so.
-     - Decks' header comments
-     - Partly done: ``core_dc`` and ``overload`` need ``--schematic`` once the
-       core is drawn
+       currents are the forcing source's current. The mirror's margins in
+       ``core_dc`` and ``overload`` come from bench replicas on the core's
+       nets, and ``core_dc`` reads S1's thresholds from S1's own devices,
+       which the core's extraction names after the schematic's. The decks'
+       headers say so.
+     - Decks' header comments; ``core_dc`` and ``overload`` at every corner
+     - Done. ``core_dc`` and ``overload`` run on the extracted core without
+       ``--schematic`` and print every figure at all five corners
    * - L7
      - ``make loop`` started six loops, one of which hung, and printed bits as
        voltages.
@@ -244,7 +286,11 @@ First whole circuit
      - ``scripts/loop.py`` checks the case, runs one loop and prints each
        burst's code as it comes.
      - ``make loop`` on a fresh clone; ``tests/test_make_loop.py`` in CI
-     - One loop with its codes printed as they come and exit 0 on this machine during the change (before the final follower load); the CI test passes
+     - One loop with its codes printed as they come and exit 0 on this
+       machine during the change, before the final follower load; the CI test
+       passes. At commit 4fa2aea the loop target did not build the drawn core
+       that it simulates, so a fresh clone needed ``make layout`` first; from
+       commit 90e5264 the target builds it, and a CI test checks that
    * - L8
      - Nothing held D and DB in power-down, and the counter clocks every flop
        on every cycle.
@@ -254,8 +300,10 @@ First whole circuit
        current.
      - ``powerdown`` with data toggling at 1 Gb/s (own rows
        ``powerdown_d_parked``, ``powerdown_db_parked``); ``flow``
-     - 3.50 uA at ff_hot with data toggling at 1 Gb/s; iref pin under 1 uV; counter 299 uA with the clock running at typical and
-       0.94 uA of leakage (``flow``)
+     - 3.34 uA at ff_hot with data toggling at 1 Gb/s; D stays within
+       0.08 mV of vssa and DB within 0.001 mV of vdda (ff_hot); counter
+       299 uA with the clock running at typical and 0.94 uA of leakage
+       (``flow``)
    * - L9
      - The wake-up figure was referred to a laser current read before
        power-down, the park lasted 100 ns, and the keeper divider was 1:2
@@ -265,7 +313,8 @@ First whole circuit
        the flip point to the ``iref`` pin current and to that burst's own
        monitor amplitude. The keeper copies the active divider in kind.
      - ``wakeup``; ``startup`` (own row ``startup_keeper_offset``)
-     - First burst -7.98 to +0.48 uA; keeper -14.4 to +25.6 mV from V_R, pending at ss_cold
+     - First burst -11.49 uA (sf) to -2.63 uA; keeper -13.8 to +26.7 mV from
+       V_R, pending at ss_cold
    * - L10
      - The mirror's source drop is not extracted.
      - Threatens decision_error after layout
@@ -274,8 +323,10 @@ First whole circuit
        its own feed to the ``vssa`` pin; the other returns reach the pin on
        their own trunk. The layout script computes the drop from the drawn
        geometry at typical sheet resistance.
-     - ``make layout`` (``build/layout/source_drop.txt``)
-     - Unshared drop 0.000 mV; largest shared drop 0.40 mV
+     - ``make layout`` (``build/layout/source_drop.txt``), which CI runs
+       before the sign-off
+     - Unshared drop 0.000 mV; largest shared drop 0.40 mV, in the layout
+       script's report in the sign-off run's log
 
 Changed plan
 ------------
@@ -303,7 +354,9 @@ Changed plan
        ``startup`` should also print the lowest ``ncas`` and X and Y at
        ``rst_int``.
      - ``wakeup`` at every corner
-     - Open; on the pending list as ``review_release_transient``
+     - Open. The first burst after wake-up decides -11.49 uA at sf, 7.5 uA
+       below the decision bench's -3.99 uA there; on the pending list as
+       ``review_release_transient``
    * - N2
      - While D and DB overlap, X and Y are tied through both switches, so X
        loses about 2.8 % of its distance from Y in each pattern period. The
@@ -312,9 +365,16 @@ Changed plan
        times the current the budget assumed.
      - Wrong budget; shrinks mismatch margin
      - Not fixed. A shorter overlap, or a Y that tracks X, would cut the
-       exchange; the per-burst model needs an X to Y leak term.
-     - ``decision`` (slope printed as ``slope_mv_per_ua``), mismatch rows
-     - Mismatch sigma 3.66 uA at tt and 2.84 uA at ss_cold; on the pending list as ``review_overlap_gain``
+       exchange. The per-burst model holds the tie as a term at each edge
+       (g_rise and g_fall).
+     - ``decision`` (slope printed as ``slope_mv_per_ua``), mismatch rows;
+       ``model`` at every corner (``rise_tie_pf``, ``fall_tie_pf``)
+     - The model's ties sum to 0.70 pF at tt against 10.8 pF on X, so X - R
+       loses 6.5 % at each one in the data (3.5 % at ss_cold to 7.7 % at fs).
+       At tt, 1 Gb/s and zero density 0.5 the slope is 1.32 mV/uA in the model
+       and 1.28 mV/uA on transistors. Mismatch sigma 6.02 uA at tt and
+       4.60 uA at ss_cold. Open, on the pending list as
+       ``review_overlap_gain``
    * - N3
      - The follower load fed from vdda in zeros costs 304 uA, and the active
        current reads 1718 uA.
@@ -326,14 +386,15 @@ Changed plan
        decided +35 to +56 uA, in the sign-off run of commit 6f3c678). Both
        were taken back.
      - ``supply`` at tt
-     - 1665 uA; on the pending list after three attempts
+     - 1788 uA at tt (1663 uA over a whole burst period); on the pending list
+       after three attempts
    * - N4
      - A ``pwr_dn`` pulse shorter than a clock period cuts the biases but is
        never seen by the counter, which then counts on a disturbed burst.
      - Minor
      - The counter document states a minimum ``pwr_dn`` pulse of one clock
        period plus setup.
-     - ``doc/apc_ctrl.rst``, section Power-down and reset
+     - APC counter, section Power-down and reset
      - Stated; no bench covers it
    * - N5
      - A's upward spikes at the edges (about 40 mV for 100 ps at sf) are read
@@ -341,7 +402,8 @@ Changed plan
      - Minor
      - Not fixed.
      - None yet
-     - Open; on the pending list as ``review_a_spikes``
+     - Open; on the pending list as ``review_a_spikes``. A's dip below its
+       level in the one reaches 48.6 mV at ff_hot, against 50 mV
    * - N6
      - The bench's reference is not 540 uA at every corner.
      - Minor
@@ -349,4 +411,4 @@ Changed plan
        referred to the measured pin current. Raising it to 576 uA at ss_cold
        moved ``core_dc`` by 6 mV or less (reviewer's run).
      - ``decision`` prints ``decision_iref_ua``
-     - 507 to 562 uA
+     - 507 to 562 uA over the corners

@@ -366,3 +366,27 @@ Loop benches at the default trtol
    their CPU, but the loop at 1 Gb/s and zero density 0.75 then settled at
    codes 31 and 32 (sign-off run of commit 9c1e67d). The loop benches run at
    trtol 1 again.
+
+Per-burst model
+---------------
+
+Edge samples crossing at slow and cold
+   The model's edges deck first read X - R half a bit before each rise and
+   half a bit after each fall. At ss_cold D stays high for 1.35 ns of each
+   2 ns period, so the sample after one one fell later than the sample
+   before the next, and the fit of the edge charges left 8.8 fC rms. The
+   model's decision point at 1 Gb/s and zero density 0.5 read -25 uA against
+   the transistors' -3.4 uA. The deck now reads each zero in the middle of
+   D's own low phase, between its crossings of mid-supply, and the fit leaves
+   0.98 fC at ss_cold (runs outside CI on the extracted core, before commit
+   9f7a276).
+
+Edges deck clamped without compensation
+   With ten isolated ones a burst, the variant without the compensation
+   switch drove X toward the lower clamp before the long run, whose slopes
+   then gave an integrating capacitance of 35.9 pF and a decision-point
+   error of -119 uA even with all ones. Six isolated ones leave X within
+   about 100 mV of R, the capacitance reads 13.1 pF and the all-ones case
+   -1.6 uA (``make records`` at tt). The designed comparator's agreement
+   moved by 0.1 uA or less with the change.
+

@@ -46,7 +46,8 @@ def measure(tree, out, corner, schematic):
     if not path.is_file():
         sys.exit(f"records: the model bench wrote no parameters (exit {done.returncode}), see {log}")
     if done.returncode != 0:
-        print(f"records: the model bench exited {done.returncode} after writing its parameters, see {log}")
+        print(f"records: signoff sim exited {done.returncode} after the bench wrote its parameters "
+              f"(a missed row also ends it so), see {log}")
     print(f"records: parameters in {time.monotonic() - started:.0f} s", flush=True)
     return parameters.load(path)
 

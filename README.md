@@ -33,6 +33,7 @@ The decision is made on one integrating node. The monitor photodiode's own 10 pF
 | Data driver | `circuits/apc_databuf.sp` | D and DB from a cross-coupled latch, overlapping high, held in power-down |
 | Analog top | `circuits/apc_analog.sp` | The blocks above, wired |
 | Counter | `rtl/apc_ctrl.sv` | Up/down counter with burst control (`doc/apc_ctrl.rst`) |
+| Model | `model/`, measured by `benches/model/` | Per-burst model of the comparator and the loop (`doc/model.rst`) |
 
 ## Ports of `apc_analog`
 
@@ -52,58 +53,58 @@ The benches drive every digital input through the kit's buf_2, the cell that dri
 
 ## Results
 
-The comparator core is now simulated from its extracted layout in every row; the other blocks from their schematics, with estimated wire loads between blocks. The column "Extracted core" comes from the sign-off runs of commit c55149d (`signoff run` of `signoff/apc.toml` and `signoff/core.toml`, the whole of `.ci/run` in a clean clone on this machine). The column "Schematic" is the last sign-off run on the core's schematic, commit c4b1fbe, before the core was drawn and before the bias block's cascode branch was strengthened (section The drawn core). A row marked pending is on `signoff/pending` with its reason; where it gives a worst figure, the place is the extracted core's.
+The comparator core is simulated from its extracted layout in every row; the other blocks from their schematics, with estimated wire loads between blocks. The column "Extracted core" comes from the sign-off runs of commit 4fa2aea (`signoff run` of `signoff/apc.toml` and `signoff/core.toml`, the whole of `.ci/run` in a clean clone on this machine); later commits change documents, the Makefile's prerequisites and tests, not a circuit, bench or the model. The column "Model" is the per-burst model in the same run, from the parameters that its bench measured at each corner (`doc/model.rst`). The column "Schematic" is `signoff sim` of the same circuits with every block on its schematic (`--schematic`), at every row's corners, without mismatch samples and without the loops. The datasheet, `doc/datasheet.rst`, gives each figure's least, typical and greatest value in all three. A row marked pending is on `signoff/pending` with its reason.
 
-| Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
-|---|---|---|---|---|---|
-| Decision-point error, 500 Mb/s and 1 Gb/s, zero density 0 to 0.75 | within 15 uA | -5.18 uA (range -5.18 to +0.83) | -4.52 uA (range -4.52 to +0.95) | ss_cold, 1 Gb/s, zero density 0.75 | met |
-| Decision-point error with the core drawn (`signoff/core.toml`), 1 Gb/s, zero density 0.75 | within 15 uA | | -4.92 uA (range -4.92 to +0.25) | ss_cold | met |
-| Decision-point mismatch, sigma of 30 samples | 13.3 uA (40 uA at 3 sigma) | 6.42 uA (5.55 uA at ss_cold) | 6.02 uA (4.52 uA at ss_cold) | tt | met |
-| Decision-point mismatch goal, sigma | 8.3 uA (25 uA at 3 sigma) | 6.42 uA | 6.02 uA | tt | met (stretch) |
-| Whole loop at typical, 64-bit bursts, from code 26 | 1 LSB from code 30 | 1 LSB | 1 LSB | all six cases | met |
-| Whole loop at every corner against the model | 1 LSB | not measured | not measured; codes 27 28 29 30 29 30 29 30 at every corner | 1 Gb/s, zero density 0.5, 32-bit bursts | pending: no model yet |
-| Wake-up, release to mirror current within 2 % | 25 ns | 16.1 ns | 16.7 ns | ss_cold | met |
-| Decision of the first burst after release | within 15 uA | -8.72 uA (range -8.72 to +1.77) | -10.85 uA (range -10.85 to -2.63) | sf | met |
-| Active supply current, 1 Gb/s, zero density 0.5 | 1500 uA | 1656 uA | 1788 uA | tt | pending after three attempts |
-| Power-down current, 1.98 V, 85 C, data toggling | 5 uA | 3.33 uA | 3.34 uA | ff_hot | met |
-| Model against transistors | within 5 uA | not measured | not measured | | pending: no model yet |
-| Counter bench failures, unknown outputs after reset | 0, 0 | 0, 0 | 0, 0 | Icarus | met |
-| Counter flow: violations, setup and hold slack with 5 % derate | 0, >= 0, >= 0 | 0, 0.081 ns, 0.137 ns | 0, 0.081 ns, 0.137 ns | slow and fast | met |
-| Core layout: DRC (KLayout and Magic), LVS | clean, match | | clean, 29 devices and 14 ports match | `signoff/core.toml` | met |
+| Row | Limit | Model | Schematic | Extracted core | Where (extracted) | Status |
+|---|---|---|---|---|---|---|
+| Decision-point error, 500 Mb/s and 1 Gb/s, zero density 0 to 0.75 | within 15 uA | -5.58 to +0.92 uA | -6.44 to +0.79 uA | -4.52 uA (range -4.52 to +0.95) | ss_cold, 1 Gb/s, zero density 0.75 | met |
+| Decision-point error with the core drawn (`signoff/core.toml`), 1 Gb/s, zero density 0.75 | within 15 uA | | | -4.92 uA (range -4.92 to +0.25) | ss_cold | met |
+| Decision-point mismatch, sigma of 30 samples | 13.3 uA (40 uA at 3 sigma) | | not run | 6.02 uA (4.60 uA at ss_cold) | tt | met |
+| Decision-point mismatch goal, sigma | 8.3 uA (25 uA at 3 sigma) | | not run | 6.02 uA | tt | met (stretch) |
+| Whole loop at typical, 64-bit bursts, from code 26 | 1 LSB from code 30 | | not run | 1 LSB | all six cases | met |
+| Whole loop at every corner against the model's codes | 1 LSB | 27 28 29 30 29 30 29 30 | not run | 0 LSB; 27 28 29 30 29 30 29 30 at every corner | 1 Gb/s, zero density 0.5, 32-bit bursts | met |
+| Wake-up, release to mirror current within 2 % | 25 ns | | 17.5 ns | 16.7 ns | ss_cold | met |
+| Decision of the first burst after release | within 15 uA | | -9.18 uA (range -9.18 to -1.02) | -11.49 uA (range -11.49 to -2.63) | sf | met |
+| Active supply current, 1 Gb/s, zero density 0.5 | 1500 uA | | 1654 uA | 1788 uA | tt | pending after three attempts |
+| Power-down current, 1.98 V, 85 C, data toggling | 5 uA | | 3.33 uA | 3.34 uA | ff_hot | met |
+| Model against transistors, 1 Gb/s, zero density 0.5 | within 5 uA | | | -1.61 uA (range -1.61 to -0.03) | ss_cold | met |
+| Counter bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | Icarus | met |
+| Counter flow: violations, setup and hold slack with 5 % derate | 0, >= 0, >= 0 | | | 0, 0.081 ns, 0.137 ns | slow and fast | met |
+| Core layout: DRC (KLayout and Magic), LVS | clean, match | | | clean, 29 devices and 14 ports match | `signoff/core.toml` | met |
 
 The project's own rows, from the same runs:
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
 |---|---|---|---|---|---|
-| S1 overdrives at V_R (NMOS, PMOS) | > 0 | 171 mV, 128 mV | 172 mV, 126 mV | ss_cold | met |
-| Mirror saturation margin, S1 closed and open | 100 mV | 105 mV | 105.9 mV | ss_cold | met |
-| Hold error of A with S1 open, operating point | within 8 mV | 0.53 mV | 0.54 mV | ff_hot | met |
-| A in zeros against A in ones, first burst | within 8 mV | -2.8 mV | -3.3 mV | ff_hot, 1 Gb/s, zero density 0.75 | met |
-| A's lowest point below its level in ones | 50 mV | 33.8 mV | 48.7 mV | ff_hot, 1 Gb/s, zero density 0.5 | met |
-| Mirror cascode margin at A's lowest point | >= 0 | 393 mV | 373 mV | fs | met |
+| S1 overdrives at V_R (NMOS, PMOS) | > 0 | 172 mV, 126 mV | 172 mV, 126 mV | ss_cold | met |
+| Mirror saturation margin, S1 closed and open | 100 mV | 105.9 mV | 105.9 mV | ss_cold | met |
+| Hold error of A with S1 open, operating point | within 8 mV | 0.54 mV | 0.54 mV | ff_hot | met |
+| A in zeros against A in ones, first burst | within 8 mV | -3.0 mV | -3.3 mV | ff_hot, 1 Gb/s, zero density 0.75 | met |
+| A's lowest point below its level in ones | 50 mV | 33.8 mV | 48.6 mV | ff_hot, 1 Gb/s, zero density 0.5 | met |
+| Mirror cascode margin at A's lowest point | >= 0 | 392 mV | 373 mV | fs | met |
 | Lower clamp current at rest | 0.12 uA | 0.33 uA | 0.33 uA | ss_cold | pending |
 | Lower clamp current at V_R - 250 mV | 0.12 uA | 439 uA | 439 uA | ss_cold | pending |
-| Upper clamp current at V_R + 250 mV | 0.12 uA | 0.119 uA | 0.117 uA | sf | met |
-| Mirror margin with the lower clamp carrying the reference | >= 0 | -23.2 mV | -28.6 mV | ff_hot | pending |
-| Swing of X in the decision cases | 250 mV | 151 mV | 151 mV | ff_hot, 500 Mb/s, zero density 0 | met |
-| Overload at code 63: vdda minus highest X | >= 0 | 6.8 mV | 6.2 mV | ss_cold | met |
-| Overload at code 0: lowest X, mirror margin | >= 0 | 525 mV, -23.3 mV | 525 mV, -28.6 mV | sf, ff_hot | mirror margin pending |
+| Upper clamp current at V_R + 250 mV | 0.12 uA | 0.117 uA | 0.117 uA | sf | met |
+| Mirror margin with the lower clamp carrying the reference | >= 0 | -28.6 mV | -28.6 mV | ff_hot | pending |
+| Swing of X in the decision cases | 250 mV | 153 mV | 151 mV | ff_hot, 500 Mb/s, zero density 0 | met |
+| Overload at code 63: vdda minus highest X | >= 0 | 6.6 mV | 6.2 mV | ss_cold | met |
+| Overload at code 0: lowest X, mirror margin | >= 0 | 525 mV, -28.7 mV | 525 mV, -28.6 mV | sf, ff_hot | mirror margin pending |
 | Latch trip point, delay at 1 mV | within 1 mV, 2 ns | 0.34 mV, 0.95 ns | 0.34 mV, 0.95 ns | ff_hot, ss_cold | met |
-| Driver overlap above mid-supply, S1 against DAC pulse | >= 100 mV, within 5 ps | 758 mV, 2.16 ps | 719 mV, 3.38 ps | ss_cold, sf | met |
-| DAC pair's common node at the hand-over | 100 mV | 55 mV | 74.6 mV | sf | met |
+| Driver overlap above mid-supply, S1 against DAC pulse | >= 100 mV, within 5 ps | 765 mV, 1.40 ps | 719 mV, 3.38 ps | ss_cold, sf | met |
+| DAC pair's common node at the hand-over | 100 mV | 45 mV | 74.6 mV | sf | met |
 | D and DB parked in power-down, data toggling | within 100 mV | 0.08 mV | 0.08 mV | ff_hot | met |
-| Bias nodes within 2 mV of final after release | 24 ns | 23.4 ns | 23.8 ns | fs | met |
-| Keeper level against V_R | within 20 mV | 25.6 mV | 26.7 mV | ss_cold | pending after three attempts |
+| Bias nodes within 2 mV of final after release | 24 ns | 23.0 ns | 23.8 ns | fs | met |
+| Keeper level against V_R | within 20 mV | 26.3 mV | 26.7 mV | ss_cold | pending after three attempts |
 
-At typical the rest level V_R is 959 mV (848 mV at ss_cold, 1067 mV at ff_hot), on the extracted core.
+With the reset closed and no monitor current, the rest level V_R is 959 mV at typical (848 mV at ss_cold, 1067 mV at ff_hot), on the extracted core (`core_dc`).
 
-Two rows are met with little room on the extracted core: A's lowest point (48.7 mV against 50 mV at ff_hot) and the bias nodes' settling (23.8 ns against 24 ns at fs, where the follower's gate `vcb` is the last).
+Two rows are met with little room on the extracted core: A's lowest point (48.6 mV against 50 mV at ff_hot) and the bias nodes' settling (23.8 ns against 24 ns at fs, where the follower's gate `vcb` is the last).
 
 ## The compensation network
 
 S1 and the compensation switch form a pair on the switch node A. During ones S1 carries the mirror's current from X; during zeros and gaps the compensation switch, the mirror image of S1 driven by DB and D, carries it from Y, where a wide LVT follower holds the rest level. The follower's gate comes from a replica MOS diode at the same current density. While S1 conducts, a follower load, a copy of the mirror's output switched at its drain, draws the same 540 uA from Y, so the follower carries one current in ones and zeros and Y does not step at the edges. An 8 pF capacitor on Y takes up the edge charge of the compensation switch and the load.
 
-The hand-over is make-before-break. The data driver's outputs D and DB overlap high by 24 to 73 ps over the corners, and each switch's PMOS gate comes from a local inverter on its NMOS gate line, so both halves of the incoming switch conduct before the outgoing switch opens. One driver pair drives S1, the compensation switch and the DAC's data pair, so S1 hands the mirror's current over at the same instant as the DAC steers the laser current. While the two switches overlap, X and Y are tied through them; X loses about 2.8 % of its distance from Y in each pattern period, so the decision slope at 1 Gb/s and zero density 0.5 is about 40 % of the ideal integrator's. The decision point is unaffected, but every voltage error at the strobe counts about 2.4 times more in current (design review case N2).
+The hand-over is make-before-break. The data driver's outputs D and DB overlap high by 24 to 73 ps over the corners, and each switch's PMOS gate comes from a local inverter on its NMOS gate line, so both halves of the incoming switch conduct before the outgoing switch opens. One driver pair drives S1, the compensation switch and the DAC's data pair, so S1 hands the mirror's current over at the same instant as the DAC steers the laser current. While the two switches overlap, X and Y are tied through them. The model's tie terms put X's loss toward Y at 6.5 % at each one at typical, so the decision slope at 1 Gb/s and zero density 0.5 is about 44 % of the ideal integrator's (1.32 mV/uA in the model, 1.28 mV/uA on transistors, against 3.0 mV/uA). The decision point is unaffected, but every voltage error at the strobe counts about 2.4 times more in current (design review case N2).
 
 `make compensation` runs the decision bench at typical, 1 Gb/s and zero density 0.5 on the design and on a copy with the compensation switch taken out (the patch `tests/variants/no_compensation.patch`; the follower stays, since the burst reset takes the rest level from it). Run on the schematic of commit 88b1142:
 
@@ -186,9 +187,9 @@ Hold `pwr_dn` high for at least one clock period plus setup, so that the counter
 
 ## Using it
 
-You need the tools of this machine's image: ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, Yosys, OpenROAD-flow-scripts in `$FLOW_HOME`, Magic and Netgen, KLayout with its Python module (for the DRC deck and the layout picture), the SKY130 kit in `$PDK_ROOT`, Python 3.11 with pytest, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification at every corner; only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+You need the tools of this machine's image: ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, Yosys, OpenROAD-flow-scripts in `$FLOW_HOME`, Magic and Netgen, KLayout with its Python module (for the DRC deck and the layout picture), the SKY130 kit in `$PDK_ROOT`, Python 3.11 with pytest, NumPy and matplotlib (`requirements.txt`), and `signoff`, the project's sign-off command. The datasheet is `doc/datasheet.rst`. `signoff` judges every row of the specification at every corner; only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
-Run the whole loop at typical, 1 Gb/s and zero density 0.5, printing the code after each burst:
+Run the whole loop at typical, 1 Gb/s and zero density 0.5, printing the code after each burst (the first run draws and extracts the comparator core before it simulates):
 
     make loop
 
@@ -202,13 +203,21 @@ Run the tests and the whole sign-off of both configurations, `signoff/apc.toml` 
 
 `make loop CORNER=ss_cold RATE=5e8 ZD=0` picks another case; a corner, rate or zero density that the benches do not have is refused with a message. One loop takes about 3 to 5 minutes. While you work on one bench, `signoff sim signoff/apc.toml BENCH --corner tt` runs it alone.
 
-Two runs are too long for CI and are kept as targets whose results are recorded in `doc/`:
+Run the per-burst model on the parameters that its bench measured at one corner, for any rate from 50 Mb/s to 1 Gb/s, zero density and burst length, or for a loop from any code:
+
+    signoff sim signoff/apc.toml model --corner tt --samples 0 --out build/model_tt
+    python3 -m model decision build/model_tt/spec/model/tt/parameters.json --rate 2e8 --zd 0.75
+    python3 -m model loop build/model_tt/spec/model/tt/parameters.json --start 40 --bursts 16
+
+Some runs are too long for CI and are kept as targets whose results are recorded in `doc/`:
 
 | Target | What it runs | Record |
 |---|---|---|
+| `make records CORNER=tt` | The model against rate, zero density and difference current, with and without the compensation switch, and a loop of 100 bursts with the noise estimate | `doc/model.rst` |
+| `make plots` | The wake-up waveforms at tt, then the datasheet's plots from the records and the last sign-off run | `doc/datasheet.rst` |
 | `make long-gap CORNER=tt` | One decision case after the node has been parked for 125 us | `doc/long_gap.rst` |
 | `JOBS=8 bash scripts/crossings.sh` | Each block's shortest bench at the corner crossings | `doc/crossings.rst` |
 
 The loop benches keep the trtol of 1 that XSPICE sets for its co-simulation bridges. With ngspice's default of 7 they took 1.6 times less CPU, but the loop at 1 Gb/s and zero density 0.75 then settled at codes 31 and 32, 2 LSB from balance (sign-off run of commit 9c1e67d), so that saving was not kept. The decision bench has no XSPICE device and runs at the default: at tt, 1 Gb/s, zero densities 0.5 and 0.75 its figure reads -3.74 and -3.21 uA, against -4.10 and -3.70 uA with trtol at 1 (sign-off run of commit 86d5687, and two runs outside CI on the same schematic).
 
-The benches are plain ngspice decks under `benches/`, sharing the laser and photodiode model, the switched reference source and the drivers in `benches/lib/`. The counter runs in the loop benches through XSPICE `d_cosim` and Icarus. Measurement code is the Python package `apc/` with its tests in `tests/`.
+The benches are plain ngspice decks under `benches/`, sharing the laser and photodiode model, the switched reference source and the drivers in `benches/lib/`. The counter runs in the loop benches through XSPICE `d_cosim` and Icarus. Measurement code is the Python package `apc/`, the model is `model/`, and their tests are in `tests/`.
