@@ -429,3 +429,8 @@ against their final values, and X, R and ``ncas``, from the ``pwr_dn``
 release:
 
 .. image:: plot_wakeup.png
+
+The comparator core as drawn by ``layout/apc_core.tcl``, 189.7 by 159.2 um,
+drawn from its GDS by ``layout/plot.py``:
+
+.. image:: apc_core_layout.png
