@@ -381,7 +381,7 @@ from its extracted layout.
   7.5 uA from the same corner's steady-state decision (Design review, section
   Changed plan, case N1).
 - While D and DB overlap, X is tied to Y, which cuts the decision slope to
-  about 44 % of the ideal integrator's. Every voltage error at the strobe
+  about 43 % of the ideal integrator's. Every voltage error at the strobe
   therefore counts about 2.3 times more in current (Design review, section
   Changed plan, case N2).
 - The switch node A rises about 40 mV for 100 ps at each edge at sf, which no

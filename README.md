@@ -104,7 +104,7 @@ Two rows are met with little room on the extracted core: A's lowest point (48.6 
 
 S1 and the compensation switch form a pair on the switch node A. During ones S1 carries the mirror's current from X; during zeros and gaps the compensation switch, the mirror image of S1 driven by DB and D, carries it from Y, where a wide LVT follower holds the rest level. The follower's gate comes from a replica MOS diode at the same current density. While S1 conducts, a follower load, a copy of the mirror's output switched at its drain, draws the same 540 uA from Y, so the follower carries one current in ones and zeros and Y does not step at the edges. An 8 pF capacitor on Y takes up the edge charge of the compensation switch and the load.
 
-The hand-over is make-before-break. The data driver's outputs D and DB overlap high by 24 to 73 ps over the corners, and each switch's PMOS gate comes from a local inverter on its NMOS gate line, so both halves of the incoming switch conduct before the outgoing switch opens. One driver pair drives S1, the compensation switch and the DAC's data pair, so S1 hands the mirror's current over at the same instant as the DAC steers the laser current. While the two switches overlap, X and Y are tied through them. The model's tie terms put X's loss toward Y at 6.5 % at each one at typical, so the decision slope at 1 Gb/s and zero density 0.5 is about 44 % of the ideal integrator's (1.32 mV/uA in the model, 1.28 mV/uA on transistors, against 3.0 mV/uA). The decision point is unaffected, but every voltage error at the strobe counts about 2.4 times more in current (design review case N2).
+The hand-over is make-before-break. The data driver's outputs D and DB overlap high by 24 to 73 ps over the corners, and each switch's PMOS gate comes from a local inverter on its NMOS gate line, so both halves of the incoming switch conduct before the outgoing switch opens. One driver pair drives S1, the compensation switch and the DAC's data pair, so S1 hands the mirror's current over at the same instant as the DAC steers the laser current. While the two switches overlap, X and Y are tied through them. The model's tie terms put X's loss toward Y at 6.5 % at each one at typical, so the decision slope at 1 Gb/s and zero density 0.5 is about 43 % of the ideal integrator's (1.28 mV/uA on transistors and 1.32 mV/uA in the model, against 2.97 mV/uA for 32 ns of ones on 10.8 pF). The decision point is unaffected, but every voltage error at the strobe counts about 2.3 times more in current (design review case N2).
 
 `make compensation` runs the decision bench at typical, 1 Gb/s and zero density 0.5 on the design and on a copy with the compensation switch taken out (the patch `tests/variants/no_compensation.patch`; the follower stays, since the burst reset takes the rest level from it). Run on the schematic of commit 88b1142:
 
