@@ -28,8 +28,10 @@ U starts from the pedestal that R's sampling leaves at the first bit, and the
 leakage acts for one more cycle (4 ns) until the strobe. The edge terms hold
 the charge that each edge puts on X (q), the tie to Y while D and DB overlap
 (g, which pulls U back toward zero at every edge), and the share of the one's
-integration that falls in the edge's half of a 1 ns one (tau). X stays between
-its two clamps. The decision is 1 when U at the strobe is above the latch's
+integration that falls in the edge's half of a 1 ns one (tau). They are
+measured at 1 Gb/s and taken to hold at every rate and zero density, which
+the agreement over the eight decision cases below tests. X stays between its
+two clamps. The decision is 1 when U at the strobe is above the latch's
 trip point, and the decision point is the Imon at which it equals the trip
 point. U is linear in Imon below the clamps, so the point is exact.
 
@@ -206,8 +208,8 @@ Without it the crossing moves to about +260 uA at zero densities 0.5 and
 The loop over 100 bursts at tt (1 Gb/s, zero density 0.5, 32-bit bursts,
 from code 26, seed 1), with the input-referred noise estimate of 0.55 uA rms
 added to each decision, reached code 30 at the fourth burst and then took
-only codes 29 and 30. With 32-bit bursts the decision point lies 3.6 uA below code 30's current
-and 14.2 uA above code 29's, many times the noise.
+only codes 29 and 30. With 32-bit bursts the decision point lies 3.6 uA
+below code 30's current and 14.2 uA above code 29's, many times the noise.
 
 A planted fault
 ---------------

@@ -32,11 +32,11 @@ def deck_text(deck, header, netlist, parameters=None, replace=None):
 
     The header and the cells come first, since ngspice keeps a subcircuit's
     first definition; the parameters come last, since its last .param wins."""
-    body = "\n".join(line for line in inline(ROOT / deck)[1:] if line.strip().lower() != ".end")
+    title, *lines = inline(ROOT / deck)
+    body = "\n".join(line for line in lines if line.strip().lower() != ".end")
     for old, new in (replace or {}).items():
         body = body.replace(old, new)
     settings = [f".param {name}={value}" for name, value in (parameters or {}).items()]
-    title = inline(ROOT / deck)[0]
     return "\n".join([title, f".include {header}", f".include {netlist}", body, *settings, ".end"])
 
 

@@ -274,3 +274,18 @@ def test_command_refuses_a_missing_file(tmp_path):
     with pytest.raises(SystemExit) as stop:
         command.main(["decision", str(tmp_path / "none.json")])
     assert stop.value.code != 0
+
+
+# Decks for the block benches
+
+def test_deck_puts_the_corner_first_and_the_settings_last():
+    from model import spice
+    text = spice.deck_text("benches/model/latch.sp", "/corner/header.spice", "/corner/cells.spice", {"rest": 0.85})
+    lines = text.splitlines()
+    assert lines[0].startswith("* Model bench: latch trip point")
+    assert lines[1:3] == [".include /corner/header.spice", ".include /corner/cells.spice"]
+    assert lines[-2:] == [".param rest=0.85", ".end"]
+    assert sum(line.strip().lower() == ".end" for line in lines) == 1
+    # The latch's own file is written out in place of its .include
+    assert any(line.startswith(".subckt apc_latch") for line in lines)
+    assert not any(line.lower().startswith(".include ../") for line in lines)
