@@ -367,6 +367,18 @@ Loop benches at the default trtol
    codes 31 and 32 (sign-off run of commit 9c1e67d). The loop benches run at
    trtol 1 again.
 
+Figures that moved between identical runs
+   Two clean-clone CI runs of commits 4fa2aea and cd5b1c2, which differ in no
+   circuit or bench, gave different figures: -4.078 against -4.082 uA for the
+   decision point at tt, 1 Gb/s and zero density 0.5, and -11.49 against
+   -9.76 uA for the first burst after wake-up at sf, whose operating point
+   ngspice reaches only through its transient fallback. Magic had written the
+   same 113 elements of the extracted core in another order and under other
+   names, and ngspice's matrix, and with it every result, follows the order.
+   ``layout/extract.py`` now writes the netlist in a sorted order that depends
+   only on what was extracted, and ``tests/test_extract.py`` shuffles Magic's
+   lines to check it.
+
 Per-burst model
 ---------------
 
