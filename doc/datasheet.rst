@@ -305,7 +305,7 @@ the specification sets none. The tables are written by
 Counter
 ~~~~~~~
 
-From the sign-off run of commit 4fa2aea (the ``flow`` and ``logic``
+From the sign-off run of commit 21348fb (the ``flow`` and ``logic``
 benches). The counter's current sits on ``vddd`` and is the flow's estimate
 from the standard cells' Liberty files after routing, not a transistor
 simulation. The kit has no 85 C library, so the leakage is read at 100 C and
@@ -355,7 +355,7 @@ What is not met
 ---------------
 
 The items below stand on the pending list, ``signoff/pending``. Figures are
-from the sign-off run of commit 4fa2aea, with the comparator core simulated
+from the sign-off run of commit 21348fb, with the comparator core simulated
 from its extracted layout.
 
 - The active supply current is 1788 uA at tt against the specification's
@@ -368,7 +368,7 @@ from its extracted layout.
   as it does at code 0 under overload. These follow from one cause, the
   clamp's level against the mirror's margin over the corners, and three
   attempts are recorded.
-- In power-down the keeper's level sits 26.7 mV from V_R at ss_cold, against
+- In power-down the keeper's level sits 26.3 mV from V_R at ss_cold, against
   the project's 20 mV, after three recorded attempts.
 - Run once at the crossings of the specification's ranges, on the schematic
   of commit 2581063, the biases took 24.8 ns to settle at ff, 85 C and
@@ -392,16 +392,15 @@ from its extracted layout.
   X - R between the strobes of the trip search, so the decision figures there
   carry about 0.5 uA from the search, and the model, whose latch deck has no
   leakage, sits 1.6 uA from the transistors there.
-- The whole CI run took 103 CPU-minutes against the project's aim of 100.
 
 Plots
 -----
 
 ``make plots`` simulates the wake-up waveforms at tt and draws every plot
 whose input exists. The decision and loop-noise plots come from the model's
-records at tt (``make records``, run on commit 90e5264), the corner plot from
-the loop bench of the sign-off run of commit 4fa2aea, and the wake-up plot
-from its own bench on the extracted core (commit 90e5264). Each plot names
+records at tt (``make records``, run on commit 21348fb), the corner plot from
+the loop bench of the sign-off run of commit 21348fb, and the wake-up plot
+from its own bench on the extracted core (commit 21348fb). Each plot names
 its source along its bottom edge.
 
 Decision-point error against data rate, compensated (solid) and without the

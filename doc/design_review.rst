@@ -7,7 +7,7 @@ circuit was reviewed from its waveforms (cases L1 to L10), and the changes
 that followed were reviewed once more by a reviewer who had only the
 specification and the changed plan (cases N1 to N6). Each row gives the
 failing case, its severity, the fix and the test or run that covers it, with
-that run's result now. Results are from the sign-off run of commit 4fa2aea,
+that run's result now. Results are from the sign-off run of commit 21348fb,
 the whole ``.ci/run`` in a clean clone on this machine, unless another run is
 named. In that run the comparator core is simulated from its extracted layout
 and every other block from its schematic. ``apc`` ended SIGNOFF OPEN with
@@ -41,7 +41,7 @@ Plan
      - ``core_dc`` at every corner (both overdrives at V_R); ``decision`` at
        every corner
      - Overdrives 172 mV (NMOS) and 126 mV (PMOS) at ss_cold, the worst
-       corner; decision-point error within -4.52 to +0.95 uA at every corner,
+       corner; decision-point error within -4.49 to +0.95 uA at every corner,
        rate and zero density, the worst at ss_cold, 1 Gb/s and zero density
        0.75
    * - R2
@@ -77,7 +77,7 @@ Plan
        ``wakeup`` at every corner
      - The logic bench reports 0 failures in 179607 checks. After wake-up the
        mirror current is within 2 % in 15.6 to 16.7 ns (ss_cold the slowest),
-       and the first burst decides -11.49 uA (sf) to -2.63 uA. The first
+       and the first burst decides -11.46 uA (sf) to -2.47 uA. The first
        wake-up run at sf took its operating point from ngspice's transient
        fallback, which the sign-off notes
    * - R5
@@ -87,7 +87,7 @@ Plan
      - The bench's reference is switched off by ``pwr_dn``; the macro pulls
        ``iref`` to vssa.
      - ``powerdown`` prints ``iref_pin_mv`` beside ``idd_ua``
-     - 3.34 uA at ff_hot with data toggling at 1 Gb/s; ``iref`` pin under 1 uV
+     - 3.33 uA at ff_hot with data toggling at 1 Gb/s; ``iref`` pin under 1 uV
        at every corner
    * - R6
      - Nothing limits X upward at code 63, so X passes vdda.
@@ -161,7 +161,7 @@ Plan
        search of nine strobes, with the real capacitances on X and R, and
        interpolates the straddling pair to it.
      - ``decision`` at every corner and in every mismatch sample
-     - Trip voltages 0.43 to 0.91 mV at the corners and -20.6 to +10.1 mV in
+     - Trip voltages 0.43 to 0.91 mV at the corners and -20.6 to +10.2 mV in
        the mismatch samples; the post script rejects a search that decides all
        one way or whose final bracket contradicts itself
    * - C4
@@ -205,7 +205,7 @@ First whole circuit
      - ``startup`` (own row ``startup_settle``) and ``wakeup`` at every corner
      - Every bias node within 2 mV in 22.1 to 23.8 ns (fs the slowest,
        against 24 ns); mirror current within 2 % in 15.6 to 16.7 ns (ss_cold);
-       first burst -11.49 uA (sf) to -2.63 uA
+       first burst -11.46 uA (sf) to -2.47 uA
    * - L2
      - Neither switch conducted at the D/DB crossing, so A dipped 120 to
        200 mV at every 1 Gb/s edge, and the follower's current stepped from
@@ -262,9 +262,13 @@ First whole circuit
        33 to 55 s at different hours of one day on this machine, and the
        decision runs averaged 34 s in the run of 39591cc against 27 s in that
        of c4b1fbe with the same deck, so these figures carry about 25 %.
-       15.2 min and 103 CPU-minutes of user time at commit 4fa2aea, which is
-       over the aim of 100 CPU-minutes. The model bench added about 4 minutes
-       of simulation, and the loop bench's own model measurement about 2 more.
+       With the per-burst model in: 15.2 min and 103 CPU-minutes of user
+       time at commit 4fa2aea, 16.5 min and 110 CPU-minutes at commit cd5b1c2,
+       and 13.6 min and 89 CPU-minutes at commit 21348fb, on the same benches
+       (the last writes the extracted core in a sorted order). The first two
+       are over the aim of 100 CPU-minutes. By the run folders' file times
+       the model bench takes about 4 CPU-minutes and the loop bench's own
+       model measurement about 2 more.
    * - L6
      - Benches read ``@m`` probes inside the core, which extraction renumbers.
      - Crash once drawn
@@ -300,7 +304,7 @@ First whole circuit
        current.
      - ``powerdown`` with data toggling at 1 Gb/s (own rows
        ``powerdown_d_parked``, ``powerdown_db_parked``); ``flow``
-     - 3.34 uA at ff_hot with data toggling at 1 Gb/s; D stays within
+     - 3.33 uA at ff_hot with data toggling at 1 Gb/s; D stays within
        0.08 mV of vssa and DB within 0.001 mV of vdda (ff_hot); counter
        299 uA with the clock running at typical and 0.94 uA of leakage
        (``flow``)
@@ -313,7 +317,7 @@ First whole circuit
        the flip point to the ``iref`` pin current and to that burst's own
        monitor amplitude. The keeper copies the active divider in kind.
      - ``wakeup``; ``startup`` (own row ``startup_keeper_offset``)
-     - First burst -11.49 uA (sf) to -2.63 uA; keeper -13.8 to +26.7 mV from
+     - First burst -11.46 uA (sf) to -2.47 uA; keeper -13.8 to +26.3 mV from
        V_R, pending at ss_cold
    * - L10
      - The mirror's source drop is not extracted.
@@ -354,7 +358,7 @@ Changed plan
        ``startup`` should also print the lowest ``ncas`` and X and Y at
        ``rst_int``.
      - ``wakeup`` at every corner
-     - Open. The first burst after wake-up decides -11.49 uA at sf, 7.5 uA
+     - Open. The first burst after wake-up decides -11.46 uA at sf, 7.5 uA
        below the decision bench's -3.99 uA there; on the pending list as
        ``review_release_transient``
    * - N2
@@ -373,7 +377,7 @@ Changed plan
        loses 6.5 % at each one in the data (3.5 % at ss_cold to 7.7 % at fs).
        At tt, 1 Gb/s and zero density 0.5 the slope is 1.32 mV/uA in the model
        and 1.28 mV/uA on transistors. Mismatch sigma 6.02 uA at tt and
-       4.60 uA at ss_cold. Open, on the pending list as
+       4.81 uA at ss_cold. Open, on the pending list as
        ``review_overlap_gain``
    * - N3
      - The follower load fed from vdda in zeros costs 304 uA, and the active

@@ -95,7 +95,7 @@ Agreement with the transistors
 
 The model bench holds the model's decision point at 1 Gb/s and zero density
 0.5 against the decision bench's, run in the same command on the same cells
-(row ``model_agreement``, within 5 uA). In the sign-off run of commit 4fa2aea
+(row ``model_agreement``, within 5 uA). In the sign-off run of commit 21348fb
 (the whole ``.ci/run`` in a clean clone), with the comparator core from its
 extracted layout:
 
@@ -103,16 +103,16 @@ extracted layout:
 Corner  Model        Transistors  Difference Model slope  Transistor   Fit residual
                                                           slope
 ======= ============ ============ ========== ============ ============ ============
-tt      -4.11 uA     -4.08 uA     -0.03 uA   1.32 mV/uA   1.28 mV/uA   0.31 fC
+tt      -4.11 uA     -4.08 uA     -0.02 uA   1.32 mV/uA   1.28 mV/uA   0.31 fC
 ss_cold -4.51 uA     -2.90 uA     -1.61 uA   1.99 mV/uA   1.76 mV/uA   0.98 fC
-ff_hot  -1.49 uA     -0.97 uA     -0.52 uA   1.15 mV/uA   1.17 mV/uA   0.33 fC
-sf      -4.23 uA     -3.99 uA     -0.25 uA   1.44 mV/uA   1.45 mV/uA   0.14 fC
-fs      -4.54 uA     -4.09 uA     -0.46 uA   1.13 mV/uA   1.12 mV/uA   0.19 fC
+ff_hot  -1.49 uA     -0.96 uA     -0.53 uA   1.15 mV/uA   1.17 mV/uA   0.33 fC
+sf      -4.23 uA     -3.99 uA     -0.24 uA   1.44 mV/uA   1.45 mV/uA   0.14 fC
+fs      -4.54 uA     -4.08 uA     -0.46 uA   1.13 mV/uA   1.12 mV/uA   0.19 fC
 ======= ============ ============ ========== ============ ============ ============
 
 The fit residual is the rms of the edges fit's misfit per half-one. Over all
 eight decision cases (500 Mb/s and 1 Gb/s, zero densities 0 to 0.75) the
-model stays within 0.57 uA of the decision rows at tt, 0.72 uA at ff_hot,
+model stays within 0.57 uA of the decision rows at tt, 0.70 uA at ff_hot,
 0.43 uA at sf, 1.72 uA at fs and 2.17 uA at ss_cold, in the same run. The
 datasheet lists both side by side.
 
@@ -143,7 +143,7 @@ a copy of the project with the compensation switch taken out (the variant
 patch ``tests/variants/no_compensation.patch``, on the core's schematic,
 since the patch does not change the drawn layout), and sweeps both models.
 It is not part of CI. The figures below are from one run at tt on commit
-90e5264, outside CI. The reference paper is An Automatic Power Control
+21348fb, outside CI. The reference paper is An Automatic Power Control
 Circuit Suitable for High-Speed Burst-Mode Optical Transmitters, Section
 III.2.
 

@@ -53,21 +53,21 @@ The benches drive every digital input through the kit's buf_2, the cell that dri
 
 ## Results
 
-The comparator core is simulated from its extracted layout in every row; the other blocks from their schematics, with estimated wire loads between blocks. The column "Extracted core" comes from the sign-off runs of commit 4fa2aea (`signoff run` of `signoff/apc.toml` and `signoff/core.toml`, the whole of `.ci/run` in a clean clone on this machine); later commits change documents, the Makefile's prerequisites and tests, not a circuit, bench or the model. The column "Model" is the per-burst model in the same run, from the parameters that its bench measured at each corner (`doc/model.rst`). The column "Schematic" is `signoff sim` of the same circuits with every block on its schematic (`--schematic`), at every row's corners, without mismatch samples and without the loops. The datasheet, `doc/datasheet.rst`, gives each figure's least, typical and greatest value in all three. A row marked pending is on `signoff/pending` with its reason.
+The comparator core is simulated from its extracted layout in every row; the other blocks from their schematics, with estimated wire loads between blocks. The column "Extracted core" comes from the sign-off runs of commit 21348fb (`signoff run` of `signoff/apc.toml` and `signoff/core.toml`, the whole of `.ci/run` in a clean clone on this machine); later commits change documents only. The column "Model" is the per-burst model in the same run, from the parameters that its bench measured at each corner (`doc/model.rst`). The column "Schematic" is `signoff sim` of the same circuits (commit 4fa2aea, whose circuits and benches 21348fb keeps) with every block on its schematic (`--schematic`), at every row's corners, without mismatch samples and without the loops. The datasheet, `doc/datasheet.rst`, gives each figure's least, typical and greatest value in all three. A row marked pending is on `signoff/pending` with its reason.
 
 | Row | Limit | Model | Schematic | Extracted core | Where (extracted) | Status |
 |---|---|---|---|---|---|---|
-| Decision-point error, 500 Mb/s and 1 Gb/s, zero density 0 to 0.75 | within 15 uA | -5.58 to +0.92 uA | -6.44 to +0.79 uA | -4.52 uA (range -4.52 to +0.95) | ss_cold, 1 Gb/s, zero density 0.75 | met |
+| Decision-point error, 500 Mb/s and 1 Gb/s, zero density 0 to 0.75 | within 15 uA | -5.58 to +0.92 uA | -6.44 to +0.79 uA | -4.49 uA (range -4.49 to +0.95) | ss_cold, 1 Gb/s, zero density 0.75 | met |
 | Decision-point error with the core drawn (`signoff/core.toml`), 1 Gb/s, zero density 0.75 | within 15 uA | | | -4.92 uA (range -4.92 to +0.25) | ss_cold | met |
-| Decision-point mismatch, sigma of 30 samples | 13.3 uA (40 uA at 3 sigma) | | not run | 6.02 uA (4.60 uA at ss_cold) | tt | met |
+| Decision-point mismatch, sigma of 30 samples | 13.3 uA (40 uA at 3 sigma) | | not run | 6.02 uA (4.81 uA at ss_cold) | tt | met |
 | Decision-point mismatch goal, sigma | 8.3 uA (25 uA at 3 sigma) | | not run | 6.02 uA | tt | met (stretch) |
 | Whole loop at typical, 64-bit bursts, from code 26 | 1 LSB from code 30 | | not run | 1 LSB | all six cases | met |
 | Whole loop at every corner against the model's codes | 1 LSB | 27 28 29 30 29 30 29 30 | not run | 0 LSB; 27 28 29 30 29 30 29 30 at every corner | 1 Gb/s, zero density 0.5, 32-bit bursts | met |
 | Wake-up, release to mirror current within 2 % | 25 ns | | 17.5 ns | 16.7 ns | ss_cold | met |
-| Decision of the first burst after release | within 15 uA | | -9.18 uA (range -9.18 to -1.02) | -11.49 uA (range -11.49 to -2.63) | sf | met |
+| Decision of the first burst after release | within 15 uA | | -9.18 uA (range -9.18 to -1.02) | -11.46 uA (range -11.46 to -2.47) | sf | met |
 | Active supply current, 1 Gb/s, zero density 0.5 | 1500 uA | | 1654 uA | 1788 uA | tt | pending after three attempts |
-| Power-down current, 1.98 V, 85 C, data toggling | 5 uA | | 3.33 uA | 3.34 uA | ff_hot | met |
-| Model against transistors, 1 Gb/s, zero density 0.5 | within 5 uA | | | -1.61 uA (range -1.61 to -0.03) | ss_cold | met |
+| Power-down current, 1.98 V, 85 C, data toggling | 5 uA | | 3.33 uA | 3.33 uA | ff_hot | met |
+| Model against transistors, 1 Gb/s, zero density 0.5 | within 5 uA | | | -1.61 uA (range -1.61 to -0.02) | ss_cold | met |
 | Counter bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | Icarus | met |
 | Counter flow: violations, setup and hold slack with 5 % derate | 0, >= 0, >= 0 | | | 0, 0.081 ns, 0.137 ns | slow and fast | met |
 | Core layout: DRC (KLayout and Magic), LVS | clean, match | | | clean, 29 devices and 14 ports match | `signoff/core.toml` | met |
@@ -94,7 +94,7 @@ The project's own rows, from the same runs:
 | DAC pair's common node at the hand-over | 100 mV | 45 mV | 74.6 mV | sf | met |
 | D and DB parked in power-down, data toggling | within 100 mV | 0.08 mV | 0.08 mV | ff_hot | met |
 | Bias nodes within 2 mV of final after release | 24 ns | 23.0 ns | 23.8 ns | fs | met |
-| Keeper level against V_R | within 20 mV | 26.3 mV | 26.7 mV | ss_cold | pending after three attempts |
+| Keeper level against V_R | within 20 mV | 26.3 mV | 26.3 mV | ss_cold | pending after three attempts |
 
 With the reset closed and no monitor current, the rest level V_R is 959 mV at typical (848 mV at ss_cold, 1067 mV at ff_hot), on the extracted core (`core_dc`).
 
