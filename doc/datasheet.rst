@@ -392,6 +392,8 @@ from its extracted layout.
   X - R between the strobes of the trip search, so the decision figures there
   carry about 0.5 uA from the search, and the model, whose latch deck has no
   leakage, sits 1.6 uA from the transistors there.
+- The whole CI run took 89 to 119 CPU-minutes in four runs of the same
+  benches, against the project's aim of 100.
 
 Plots
 -----

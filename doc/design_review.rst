@@ -264,9 +264,12 @@ First whole circuit
        of c4b1fbe with the same deck, so these figures carry about 25 %.
        With the per-burst model in: 15.2 min and 103 CPU-minutes of user
        time at commit 4fa2aea, 16.5 min and 110 CPU-minutes at commit cd5b1c2,
-       and 13.6 min and 89 CPU-minutes at commit 21348fb, on the same benches
-       (the last writes the extracted core in a sorted order). The first two
-       are over the aim of 100 CPU-minutes. By the run folders' file times
+       13.6 min and 89 CPU-minutes at commit 21348fb, and 17.6 min and 119
+       CPU-minutes at commit baa718a, on the same benches (the last two write
+       the extracted core in a sorted order and gave identical figures). Three
+       of the four are over the aim of 100 CPU-minutes; the machine's speed
+       moves the same work by a third. Open, on the pending list as
+       ``ci_time``. By the run folders' file times
        the model bench takes about 4 CPU-minutes and the loop bench's own
        model measurement about 2 more.
    * - L6
