@@ -62,13 +62,16 @@ def main():
     print(f"edge_fit_residual_fc = {residual:.4g}")
 
     # The model at every decision case
-    for rate, zero_density in CASES:
-        burst = bursts.Burst(rate, zero_density, 64)
-        point = bursts.decision_point(parameters, burst)
-        name = case_name(rate, zero_density)
+    try:
+        points = {case: bursts.decision_point(parameters, bursts.Burst(*case, 64)) for case in CASES}
+        noises = {case: bursts.input_noise_ua(parameters, bursts.Burst(*case, 64)) for case in CASES}
+    except ValueError as error:
+        sys.exit(f"model: {error}")
+    for case, point in points.items():
+        name = case_name(*case)
         print(f"model_error_ua_{name} = {point.error_ua:.6g}")
         print(f"model_slope_mv_per_ua_{name} = {point.slope_mv_per_ua:.6g}")
-        print(f"model_noise_ua_{name} = {bursts.input_noise_ua(parameters, burst):.6g}")
+        print(f"model_noise_ua_{name} = {noises[case]:.6g}")
 
     # The transistors at the compared case
     rate, zero_density = COMPARED
@@ -79,7 +82,7 @@ def main():
         transistors = decision.figures(found)
     except (spice.SimulationError, results.MissingFigure, ValueError) as error:
         sys.exit(f"model: the transistor decision failed: {error}")
-    model = bursts.decision_point(parameters, bursts.Burst(rate, zero_density, 64))
+    model = points[COMPARED]
     print(f"transistor_error_ua = {transistors['error_ua']:.6g}")
     print(f"transistor_slope_mv_per_ua = {transistors['slope_mv_per_ua']:.6g}")
     print(f"model_error_ua = {model.error_ua:.6g}")

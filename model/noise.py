@@ -1,9 +1,10 @@
 """Decision noise estimate from .noise."""
 
 import math
-import re
 
 import numpy as np
+
+from apc import results
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
@@ -16,9 +17,6 @@ FIGURES = {
     "mirror": {"mirror_white_pa": 1e-12, "mirror_corner_khz": 1e3},
     "latch": {"latch_noise_mv": 1e-3},
 }
-
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
-
 
 def mean_current_sigma(white_density, corner_frequency, on_time, lowest_frequency=LOWEST_FREQUENCY):
     """RMS of the mirror current's mean over the ones of a burst, in A (estimate).
@@ -96,11 +94,7 @@ def read_estimates(text, deck):
     """
     if deck not in FIGURES:
         raise ValueError(f"no noise deck named {deck!r}; expected one of {', '.join(FIGURES)}")
-    printed = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match:
-            printed[match[1].lower()] = match[2]
+    printed = {name: values[-1] for name, values in results.read(text).items()}
 
     values = {}
     for name, scale in FIGURES[deck].items():

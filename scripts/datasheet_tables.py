@@ -32,6 +32,7 @@ class Run:
         if not path.is_file():
             sys.exit(f"tables: {path} does not exist")
         self.values = {}
+        self.logs = {}
         with open(path, newline="") as stream:
             for row in csv.DictReader(stream):
                 try:
@@ -52,14 +53,13 @@ class Run:
 
     def printed(self, bench, name):
         """A figure that a command bench printed, by corner."""
-        found = {}
-        for corner in limits.corners():
-            log = self.folder / "spec" / bench / corner / "command.log"
-            if log.is_file():
-                figures = results.read(log.read_text(errors="replace"))
-                if name in figures:
-                    found[corner] = results.last(figures, name)
-        return found
+        if bench not in self.logs:
+            self.logs[bench] = {}
+            for corner in limits.corners():
+                log = self.folder / "spec" / bench / corner / "command.log"
+                if log.is_file():
+                    self.logs[bench][corner] = results.read(log.read_text(errors="replace"))
+        return {corner: results.last(figures, name) for corner, figures in self.logs[bench].items() if name in figures}
 
 
 def spread(by_corner, digits):
