@@ -63,6 +63,15 @@ def hand_over(found):
     return values
 
 
+def laser_and_reference(found):
+    """laser_dev_pct, the laser current's largest deviation at mid-bit of a one from its settled value, signed; iref at mid-bit and over the whole burst, peak to peak."""
+    high = results.last(found, "decision_laser_dev_high_pct")
+    low = results.last(found, "decision_laser_dev_low_pct")
+    return {"laser_dev_pct": high if abs(high) >= abs(low) else low,
+            "iref_ripple_mv": results.last(found, "decision_iref_ripple_mv"),
+            "iref_spike_mv": results.last(found, "decision_iref_spike_mv")}
+
+
 def figures(found):
     """error_ua, x_swing_mv, trip_mv, inside (1 when the point lies within the final pair) and A's hand-over."""
     center = results.last(found, "decision_center_ua")
@@ -81,7 +90,7 @@ def figures(found):
     swing = max(abs(results.last(found, name)) for name in ("decision_swing_high_mv", "decision_swing_low_mv"))
     inside = int(center - step <= offset <= center + step)
     return {"error_ua": flip - reference, "x_swing_mv": swing, "trip_mv": trip, "point_inside": inside,
-            "slope_mv_per_ua": (high - low) / (2 * step * laser / 540)} | hand_over(found)
+            "slope_mv_per_ua": (high - low) / (2 * step * laser / 540)} | hand_over(found) | laser_and_reference(found)
 
 
 def main():

@@ -26,8 +26,8 @@ Vsmp smp 0 {reset*vdd}
 * X is forced through a switchable 1 ohm, or left to the reset
 Vforce xforce 0 {level}
 Rforce xforce x {forced ? 1 : 1e12}
-Xbias iref ncas vcb vcl vcu vkeep pwr_dn vdda vssa apc_bias
-Xcore x r iref d db rst_int smp ncas vcb vcl vcu vkeep vdda vssa apc_core
+Xbias iref ncas vcb vcl vcu vkeep vload pwr_dn vdda vssa apc_bias
+Xcore x r iref d db rst_int smp ncas vcb vcl vcu vkeep vload vdda vssa apc_core
 
 * Replicas of the mirror's output unit and cascode
 * Copies of each device's terminal nets drive a kit device of the same type,

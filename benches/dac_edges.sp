@@ -18,7 +18,7 @@ Rref ref_supply iref 1Meg
 Cref ref_supply iref 1p
 
 * Bias as in the product
-Xbias iref ncas vcb vcl vcu vkeep pwr_dn vdda vssa apc_bias
+Xbias iref ncas vcb vcl vcu vkeep vload pwr_dn vdda vssa apc_bias
 
 * Code 30
 Vcode5 code5 0 0
@@ -48,7 +48,7 @@ Vforce xforce 0 {level}
 Rforce xforce x {rest ? 1e12 : 1}
 Vrst_int rst_int 0 {rest*vdd}
 Vsmp smp 0 {vdd}
-Xcore x r iref dd ddb rst_int smp ncas vcb vcl vcu vkeep vdda vssa apc_core
+Xcore x r iref dd ddb rst_int smp ncas vcb vcl vcu vkeep vload vdda vssa apc_core
 
 * Laser and dummy load levels through sense sources
 Vout_level out_level 0 1.2

@@ -22,11 +22,11 @@ Cref ref_supply iref 1p
 * below it. Both clamp gates are held off, so the source's current is the
 * mirror's alone. The reset is open and the sample switch closed, so R rests
 * on X. The core's load on iref, ncas, dd and ddb is the product's.
-Xbias iref ncas vcb bias_vcl bias_vcu vkeep pwr_dn vdda vssa apc_bias
+Xbias iref ncas vcb bias_vcl bias_vcu vkeep vload pwr_dn vdda vssa apc_bias
 Vx x 0 0.9
 Vrst_int rst_int 0 0
 Vsmp smp 0 {vdd}
-Xcore x r iref dd ddb rst_int smp ncas vcb vssa vdda vkeep vdda vssa apc_core
+Xcore x r iref dd ddb rst_int smp ncas vcb vssa vdda vkeep vload vdda vssa apc_core
 
 * Code bits decoded from one swept level, so one DC sweep covers every code
 Vcode code 0 0

@@ -41,12 +41,12 @@ Vref_supply ref_supply 0 {vdd}
 Iref ref_supply iref 540u
 Rref ref_supply iref 1Meg
 Cref ref_supply iref 1p
-Xbias iref ncas vcb bias_vcl bias_vcu vkeep pwr_dn vdda vssa apc_bias
+Xbias iref ncas vcb bias_vcl bias_vcu vkeep vload pwr_dn vdda vssa apc_bias
 Vcore_x core_xforce 0 {level}
 Rcore_x core_xforce core_x {rest ? 1e12 : 1}
 Vrst_int rst_int 0 {rest*vdd}
 Vsmp smp 0 {vdd}
-Xcore core_x r iref d db rst_int smp ncas vcb vssa vdda vkeep vdda vssa apc_core
+Xcore core_x r iref d db rst_int smp ncas vcb vssa vdda vkeep vload vdda vssa apc_core
 
 * Replicas of S1 and the compensation switch into a held A
 * Copies of D, DB and the core's two PMOS gate nets drive kit devices of the

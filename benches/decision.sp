@@ -143,7 +143,7 @@ XMreplica replicad replicag replicas vssa sky130_fd_pr__nfet_01v8 W=150 L=0.5 nf
 .tran 50p {tstop} 0 200p
 .control
 set nobreak
-save mon xapc.r dec xapc.d xapc.xcore.a xapc.xcore.m2mid @m.xmreplica.msky130_fd_pr__nfet_01v8[vdsat] v.xlaser.vsense#branch virefsense#branch
+save mon iref xapc.r dec xapc.d xapc.xcore.a xapc.xcore.m2mid @m.xmreplica.msky130_fd_pr__nfet_01v8[vdsat] v.xlaser.vsense#branch virefsense#branch
 let scale = 1e6
 let milli = 1e3
 
@@ -255,8 +255,56 @@ meas tran cascodemargin min cascode from=$&start1 to=$&burstend
 let cascodemv = cascodemargin * milli
 echo "decision_cascode_margin_mv = $&cascodemv"
 echo "decision_zero_density = $&zd"
+
+* Laser current at mid-bit of every one of the first burst, against its
+* settled value in the hold-high window, and iref at mid-bit of every bit.
+* Mid-bit is taken from D's first rise, since the DAC pair follows D. iref's
+* spikes at the edges, under 100 ps wide, are printed apart as iref_spike_mv.
+let halfsupply = supply / 2
+meas tran dfirst when v(xapc.d)=$&halfsupply rise=1 td=$&start1
+let lag = dfirst - start1
+if lag lt 0 or lag gt period
+  echo "decision_laser_dev_high_pct = missing"
+  echo "decision_laser_dev_low_pct = missing"
+  echo "decision_iref_ripple_mv = missing"
+else
+  let devhigh = -100
+  let devlow = 100
+  let irefhigh = -100
+  let ireflow = 100
+  let b = 0
+  while b lt nbits
+    let mid = start1 + lag + (b + 0.5) * tbit
+    meas tran irefbit find v(iref) at=$&mid
+    if irefbit gt irefhigh
+      let irefhigh = irefbit
+    end
+    if irefbit lt ireflow
+      let ireflow = irefbit
+    end
+    let phase = b * tbit - floor(b * tbit / period + 1e-6) * period
+    if phase lt high - tbit / 2
+      meas tran ibit find i(v.xlaser.vsense) at=$&mid
+      let dev = (ibit / ilaser - 1) * 100
+      if dev gt devhigh
+        let devhigh = dev
+      end
+      if dev lt devlow
+        let devlow = dev
+      end
+    end
+    let b = b + 1
+  end
+  let rippleimv = (irefhigh - ireflow) * milli
+  echo "decision_laser_dev_high_pct = $&devhigh"
+  echo "decision_laser_dev_low_pct = $&devlow"
+  echo "decision_iref_ripple_mv = $&rippleimv"
+end
+meas tran irefmax max v(iref) from=$&start1 to=$&end1
+meas tran irefmin min v(iref) from=$&start1 to=$&end1
+let spikemv = (irefmax - irefmin) * milli
+echo "decision_iref_spike_mv = $&spikemv"
 if zd gt 0
-  let halfsupply = supply / 2
   let periods = nbits * tbit / period
   let p = 0
   while p lt periods

@@ -39,7 +39,7 @@ Xload dec vssa vssa vddd vddd decb sky130_fd_sc_hd__inv_1
 .tran 20p {tstop} 0 200p
 .control
 set nobreak
-save pwr_dn iref mon xapc.ncas xapc.vcb xapc.vcl xapc.vcu xapc.vkeep xapc.xbias.vrep
+save pwr_dn iref mon xapc.ncas xapc.vcb xapc.vcl xapc.vcu xapc.vkeep xapc.vload xapc.xbias.vrep
 run
 
 * Release at the macro's pwr_dn pin
@@ -59,6 +59,7 @@ let vcb = v(xapc.vcb)
 let vcl = v(xapc.vcl)
 let vcu = v(xapc.vcu)
 let vrep = v(xapc.xbias.vrep)
+let vload = v(xapc.vload)
 let vr = v(mon)
 let settlefrom = tstop - 5n
 
@@ -69,7 +70,7 @@ let driftfrom = tstop - 20n
 let driftto = tstop - 15n
 let worst = 0
 let drift = 0
-foreach label iref ncas vcb vcl vcu vrep
+foreach label iref ncas vcb vcl vcu vrep vload
   let final = 1e9
   let earlier = 1e9
   meas tran final avg $label from=$&settlefrom to=$&tstop

@@ -1,9 +1,11 @@
 * Active supply current
-* Two 64-bit bursts at 1 Gb/s, zero density 0.5, at code 30, with the
-* counter's sequence on the control pins. The vdda current is averaged over
-* the data of the second burst and over a whole burst period. The DAC output
-* flows from the laser supply, and the drivers sit on vddd, so neither is
-* counted. The counter's own current comes from the flow's power report.
+* Two 64-bit bursts at 1 Gb/s, zero density 0.5 unless the run sets zd, at
+* code 30, with the counter's sequence on the control pins. The vdda current
+* is averaged over the data of the second burst, over a whole burst period,
+* and over the parked time between the bursts (reset closed, data low). The
+* DAC output flows from the laser supply, and the drivers sit on vddd, so
+* neither is counted. The counter's own current comes from the flow's power
+* report.
 .include ../circuits/apc_analog.sp
 .include lib/laser.sp
 .option klu
@@ -62,6 +64,7 @@ Xapc vdda vssa iref mon datain iout ioutb codelow codehigh codehigh codehigh cod
 Xload dec vssa vssa vddd vddd decb sky130_fd_sc_hd__inv_1
 
 .csparam from={start2} to={end2} cyclefrom={release2-0.1n} cycleto={release2+tburst-0.1n}
+.csparam parkedfrom={end1+10n} parkedto={release2-0.1n}
 .tran 50p {tstop} 0 200p
 .control
 set nobreak
@@ -69,9 +72,12 @@ save vvdda#branch
 run
 meas tran iburst avg i(vvdda) from=$&from to=$&to
 meas tran icycle avg i(vvdda) from=$&cyclefrom to=$&cycleto
+meas tran iparked avg i(vvdda) from=$&parkedfrom to=$&parkedto
 let idd = -iburst * 1e6
 let iddcycle = -icycle * 1e6
+let iddparked = -iparked * 1e6
 echo "idd_ua = $&idd"
 echo "idd_cycle_ua = $&iddcycle"
+echo "idd_parked_ua = $&iddparked"
 .endc
 .end

@@ -1,5 +1,5 @@
 * Bias and power-down
-.subckt apc_bias iref ncas vcb vcl vcu vkeep pwr_dn vdda vssa
+.subckt apc_bias iref ncas vcb vcl vcu vkeep vload pwr_dn vdda vssa
 * Power-down complement
 XMIP pdb pwr_dn vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN pdb pwr_dn vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -20,11 +20,12 @@ XMPDP p0 pdb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.5
 * down by 0.5 V; from the keeper level the kick is smaller and ncas settles
 * 0.9 ns sooner. A switch in XMPC's source stops its leakage at 85 C from
 * lifting the keeper through the parked ncas.
-XMPC ncas p0 csrc vdda sky130_fd_pr__pfet_01v8_lvt W=120 L=0.75 nf=15 ad=18.56 as=18.56 pd=132.6 ps=132.6 $ 135 uA at tt: ncas recovers from the cascodes' kick when iref rises, within 2 mV 22.7 ns after release at ff_hot with the core drawn (90 uA took 25.2 ns); L=0.75, so M1's margin stays within 106 to 190 mV over the corners and p0 stays light
-XMPCS csrc pwr_dn vdda vdda sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ cuts XMPC's leakage into the parked ncas; about 6 mV at 135 uA
-XMNC ncas ncas nfoot vssa sky130_fd_pr__nfet_01v8 W=5.7 L=1.4 nf=6 ad=0.8265 as=1.102 pd=7.44 ps=9.92 $ at XMPC's current, low density: Vgs one Vdsat plus 105 mV above M1's at ss_cold
-XMNS nfoot pdb vssa vssa sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ opens the diode in power-down, so the parked ncas draws no current; 10 mV at 135 uA
+XMPC ncas p0 csrc vdda sky130_fd_pr__pfet_01v8_lvt W=96 L=0.75 nf=12 ad=14.85 as=14.85 pd=106 ps=106 $ 94 uA at tt: ncas recovers from the cascodes' kick when iref rises within 24 ns of release at every corner (78 uA took 24.4 ns on the drawn core); L=0.75, so M1's margin stays within 106 to 190 mV over the corners and p0 stays light
+XMPCS csrc pwr_dn vdda vdda sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.16 $ cuts XMPC's leakage into the parked ncas; about 6 mV
+XMNC ncas ncas nfoot vssa sky130_fd_pr__nfet_01v8 W=4.75 L=1.4 nf=5 ad=0.6888 as=0.8265 pd=6.2 ps=7.44 $ at XMPC's current, low density: Vgs one Vdsat plus 105 mV above M1's at ss_cold
+XMNS nfoot pdb vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ opens the diode in power-down, so the parked ncas draws no current; 10 mV
 XMPDC ncas pwr_dn vkeep vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks ncas on the keeper level
+
 
 * Follower gate: replica of the compensation follower on the rest level
 * The hold capacitor returns to a node that an inverter lifts from vssa to
@@ -73,6 +74,18 @@ XMKP3 keepp4 vssa keepp3 vkeep sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2.5 ad=0.121
 XMKP4 keepp5 vssa keepp4 vkeep sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMKP5 keepp6 vssa keepp5 vkeep sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMKP6 vssa vssa keepp6 vkeep sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Follower load gate: a diode of its own
+* The core's follower load copies this diode 15 times, each over the same
+* switch drop. Its line carries nothing else, so the load's switching kicks
+* no other bias. The diode is fed from the upper clamp's replica: copies of
+* p0 carried 13 % (tt) to 27 % (ff_hot) more, since p0's master sits at far
+* less source-drain voltage. In power-down the diode's foot opens and the line
+* is parked on the keeper level, within about 0.1 V of its own.
+XMPV vload vcu vdda vdda sky130_fd_pr__pfet_01v8 W=6.8 L=0.35 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ copy of the upper clamp's replica diode, 36 uA
+XMVD vload vload vfoot vssa sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the load
+XMVS vfoot pdb vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/15 of the load's switch, so the diode sees the load's source drop; opens in power-down
+XMPDV vload pwr_dn vkeep vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the line on the keeper level
 
 * Lower clamp gate: replica clamp on a low level
 XMPL vcl p0 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 36 uA

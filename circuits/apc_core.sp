@@ -1,9 +1,9 @@
 * Comparator core
 * The block drawn by layout/apc_core.tcl: S1 and the compensation path, the
 * integrating node's switches, clamps and keeper, and the reference mirror.
-* Fingers are as drawn: the switches' 8 to 10 um wide, the mirror's and the
-* load's 5 um, the follower's 10 um and the upper clamp's 30 um.
-.subckt apc_core x r iref d db rst_int smp ncas vcb vcl vcu vkeep vdda vssa
+* Fingers are as drawn: the switches' 8 to 10 um wide, the mirror's 5 um,
+* the follower's 10 um, the follower load's 1 um and the upper clamp's 30 um.
+.subckt apc_core x r iref d db rst_int smp ncas vcb vcl vcu vkeep vload vdda vssa
 
 *** Data switch and compensation path
 * PMOS gate drivers
@@ -27,11 +27,16 @@ XMCF vdda vcb y y sky130_fd_pr__nfet_01v8_lvt W=240 L=0.35 nf=24 ad=34.8 as=37.7
 
 * Follower load
 * While the compensation switch is open, this sink draws the mirror's current
-* from Y, so the follower carries 540 uA in ones and zeros alike. While the
-* switch conducts, the sink is fed from vdda, so its node is never left floating.
-XMLU load iref vssa vssa sky130_fd_pr__nfet_01v8 W=150 L=1 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ the mirror's 30 legs, so it copies A's 540 uA
-XMLY y comp_gate_p load vssa sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ on the compensation PMOS's gate, so its edge charge into Y opposes that switch's
-XMLS vdda db load vssa sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ narrow, so its source sits near Y at typical
+* from Y, so the follower carries the same current in ones and zeros. Its
+* switch sits at the source, so the sink's drain stays on Y and never charges
+* a collapsed node from it. The switch shares the compensation PMOS's gate:
+* the sink takes Y's current as that PMOS lets go, and drops it once the
+* compensation NMOS has closed again. In zeros and gaps the sink draws
+* nothing. Its gate line is its own, a diode in the bias block, so the sink's
+* switching never reaches iref, ncas or the DAC.
+XMLU y vload load vssa sky130_fd_pr__nfet_01v8 W=15 L=0.35 nf=15 ad=2.175 as=2.32 pd=19.35 ps=20.64 $ 15 copies of the bias block's 1 um diode finger: narrow, so it takes little channel charge from its line; L=0.35, the shortest that keeps the drawn gate contacts on one side
+XMLY load comp_gate_p vssa vssa sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source switch: about 0.1 V at ss_cold, copied under the bias block's diode; small, so the compensation PMOS's gate stays fast
+XCL vload vssa sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF: holds the line between the sink's edges; 0.24 pF settled 26 ns after release at fs
 
 * Hold capacitor on Y
 * Y is tied to X through both switches while they overlap, so any step of Y

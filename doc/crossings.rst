@@ -5,7 +5,9 @@ The locked corners hold process, supply, temperature and passives together:
 slow transistors are cold at 1.62 V with high passives, fast ones hot at
 1.98 V with low passives. The specification's ranges also allow them to meet
 the other way round. Each block's shortest bench was run once at four such
-crossings, outside CI, on the schematic of commit 2581063:
+crossings, outside CI, on the design of the sign-off run that the section
+Results names, with the comparator core simulated from its extracted layout
+and the other blocks from their schematics:
 
 ========================= ======= ====== ===== ==========
 Crossing                  Process Supply Temp. Passives
@@ -19,7 +21,7 @@ Crossing                  Process Supply Temp. Passives
 The corners are in ``benches/crossings.toml``, which includes the sign-off
 configuration, and you run them with::
 
-    JOBS=8 bash scripts/crossings.sh
+    JOBS=3 bash scripts/crossings.sh
 
 The decision bench runs its hardest case alone (1 Gb/s, zero density 0.75,
 no mismatch). The counter has no analog corner and is not run.
@@ -27,112 +29,131 @@ no mismatch). The counter has no analog corner and is not run.
 Results
 -------
 
-Every figure below is from the schematic. A verdict is the row's own limit at
-the crossing.
+The run used the circuits, benches and layout script of commit
+TODO-FIGURE(final commit), whose sign-off run the README quotes. Every figure
+below is from the extracted core and the schematics of the other blocks. A verdict is the row's own limit at the crossing. The decision bench's
+one case (1 Gb/s, zero density 0.75) has isolated ones only, so its laser
+figure is read against the limit of ``decision_laser_isolated``.
 
-=============== ============= ==================== ==================================== ================================= =================================
+=============== ============= ==================== ==================================== ================================= ==========================
 Block           Bench         Crossing             Row or figure                        Figure                            Verdict
-=============== ============= ==================== ==================================== ================================= =================================
-Bias            startup       ss_cold_high_supply  startup_settle                       21.94 ns                          met
-Bias            startup       ss_cold_high_supply  startup_keeper_offset                12.46 mV                          met
-Bias            startup       ff_hot_low_supply    startup_settle                       24.78 ns                          missed
-Bias            startup       ff_hot_low_supply    startup_keeper_offset                -8.62 mV                          met
-Bias            startup       ss_cold_passives_low startup_settle                       22.6 ns                           met
-Bias            startup       ss_cold_passives_low startup_keeper_offset                25.59 mV                          missed
-Bias            startup       ff_hot_passives_high startup_settle                       23.48 ns                          met
-Bias            startup       ff_hot_passives_high startup_keeper_offset                -14.37 mV                         met
-Comparator core core_dc       ss_cold_high_supply  core_overdrive_n                     207.1 mV                          met
-Comparator core core_dc       ss_cold_high_supply  core_overdrive_p                     417.9 mV                          met
-Comparator core core_dc       ss_cold_high_supply  core_mirror_margin_closed            136.7 mV                          met
-Comparator core core_dc       ss_cold_high_supply  core_mirror_margin_open              136.7 mV                          met
-Comparator core core_dc       ss_cold_high_supply  core_mirror_margin_clamped           133.3 mV                          met
-Comparator core core_dc       ss_cold_high_supply  core_hold_error                      0.4819 mV                         met
-Comparator core core_dc       ss_cold_high_supply  core_clamp_rest                      7.02e-05                          met (in uA, below the unit check)
-Comparator core core_dc       ss_cold_high_supply  core_clamp_low                       3.201 uA                          missed
-Comparator core core_dc       ss_cold_high_supply  core_upper_clamp_high                0.0005118 uA                      met
-Comparator core core_dc       ff_hot_low_supply    core_overdrive_n                     283.1 mV                          met
-Comparator core core_dc       ff_hot_low_supply    core_overdrive_p                     639.2 mV                          met
-Comparator core core_dc       ff_hot_low_supply    core_mirror_margin_closed            164 mV                            met
-Comparator core core_dc       ff_hot_low_supply    core_mirror_margin_open              164 mV                            met
-Comparator core core_dc       ff_hot_low_supply    core_mirror_margin_clamped           -27.37 mV                         missed
-Comparator core core_dc       ff_hot_low_supply    core_hold_error                      0.3875 mV                         met
-Comparator core core_dc       ff_hot_low_supply    core_clamp_rest                      0.4488 uA                         missed
-Comparator core core_dc       ff_hot_low_supply    core_clamp_low                       159 uA                            missed
-Comparator core core_dc       ff_hot_low_supply    core_upper_clamp_high                0.434 uA                          missed
-Comparator core core_dc       ss_cold_passives_low core_overdrive_n                     171.2 mV                          met
-Comparator core core_dc       ss_cold_passives_low core_overdrive_p                     127.8 mV                          met
-Comparator core core_dc       ss_cold_passives_low core_mirror_margin_closed            105.1 mV                          met
-Comparator core core_dc       ss_cold_passives_low core_mirror_margin_open              105.1 mV                          met
-Comparator core core_dc       ss_cold_passives_low core_mirror_margin_clamped           103.2 mV                          met
-Comparator core core_dc       ss_cold_passives_low core_hold_error                      0.2492 mV                         met
-Comparator core core_dc       ss_cold_passives_low core_clamp_rest                      0.3272 uA                         missed
-Comparator core core_dc       ss_cold_passives_low core_clamp_low                       439 uA                            missed
-Comparator core core_dc       ss_cold_passives_low core_upper_clamp_high                0.02484 uA                        met
-Comparator core core_dc       ff_hot_passives_high core_overdrive_n                     368 mV                            met
-Comparator core core_dc       ff_hot_passives_high core_overdrive_p                     883.7 mV                          met
-Comparator core core_dc       ff_hot_passives_high core_mirror_margin_closed            199.8 mV                          met
-Comparator core core_dc       ff_hot_passives_high core_mirror_margin_open              199.8 mV                          met
-Comparator core core_dc       ff_hot_passives_high core_mirror_margin_clamped           -23.21 mV                         missed
-Comparator core core_dc       ff_hot_passives_high core_hold_error                      0.5346 mV                         met
-Comparator core core_dc       ff_hot_passives_high core_clamp_rest                      0.002106 uA                       met
-Comparator core core_dc       ff_hot_passives_high core_clamp_low                       2.55 uA                           missed
-Comparator core core_dc       ff_hot_passives_high core_upper_clamp_high                0.0258 uA                         met
-Comparator core decision      ss_cold_high_supply  decision_error                       -5.436 uA                         met
-Comparator core decision      ss_cold_high_supply  decision_x_swing                     11.2 mV                           met
-Comparator core decision      ss_cold_high_supply  decision_hold_transient              3.014 mV                          met
-Comparator core decision      ss_cold_high_supply  decision_dip                         9.015 mV                          met
-Comparator core decision      ss_cold_high_supply  decision_cascode_margin              649.6 mV                          met
-Comparator core decision      ff_hot_low_supply    decision_error                       -3.032 uA                         met
-Comparator core decision      ff_hot_low_supply    decision_x_swing                     9.551 mV                          met
-Comparator core decision      ff_hot_low_supply    decision_hold_transient              -1.149 mV                         met
-Comparator core decision      ff_hot_low_supply    decision_dip                         13.67 mV                          met
-Comparator core decision      ff_hot_low_supply    decision_cascode_margin              277.1 mV                          met
-Comparator core decision      ss_cold_passives_low decision_error                       -5.122 uA                         met
-Comparator core decision      ss_cold_passives_low decision_x_swing                     11.59 mV                          met
-Comparator core decision      ss_cold_passives_low decision_hold_transient              2.111 mV                          met
-Comparator core decision      ss_cold_passives_low decision_dip                         3.006 mV                          met
-Comparator core decision      ss_cold_passives_low decision_cascode_margin              401.7 mV                          met
-Comparator core decision      ff_hot_passives_high decision_error                       -1.725 uA                         met
-Comparator core decision      ff_hot_passives_high decision_x_swing                     11.58 mV                          met
-Comparator core decision      ff_hot_passives_high decision_hold_transient              -1.418 mV                         met
-Comparator core decision      ff_hot_passives_high decision_dip                         27.53 mV                          met
-Comparator core decision      ff_hot_passives_high decision_cascode_margin              463.6 mV                          met
-Latch           latch_trip    ss_cold_high_supply  latch_trip_point                     0.1485 mV                         met
-Latch           latch_trip    ss_cold_high_supply  latch_delay                          0.4432 ns                         met
-Latch           latch_trip    ff_hot_low_supply    latch_trip_point                     0.4427 mV                         met
-Latch           latch_trip    ff_hot_low_supply    latch_delay                          0.4608 ns                         met
-Latch           latch_trip    ss_cold_passives_low latch_trip_point                     0.2768 mV                         met
-Latch           latch_trip    ss_cold_passives_low latch_delay                          0.7705 ns                         met
-Latch           latch_trip    ff_hot_passives_high latch_trip_point                     0.1459 mV                         met
-Latch           latch_trip    ff_hot_passives_high latch_delay                          0.3408 ns                         met
-Data driver     databuf_edges ss_cold_high_supply  databuf_crossing                     878.3 mV                          met
-Data driver     databuf_edges ss_cold_high_supply  databuf_pulse                        1.182 ps                          met
-Data driver     databuf_edges ff_hot_low_supply    databuf_crossing                     731.2 mV                          met
-Data driver     databuf_edges ff_hot_low_supply    databuf_pulse                        1.709 ps                          met
-Data driver     databuf_edges ss_cold_passives_low databuf_crossing                     757.8 mV                          met
-Data driver     databuf_edges ss_cold_passives_low databuf_pulse                        2.16 ps                           met
-Data driver     databuf_edges ff_hot_passives_high databuf_crossing                     848.8 mV                          met
-Data driver     databuf_edges ff_hot_passives_high databuf_pulse                        1.146 ps                          met
-DAC             dac_static    ss_cold_high_supply  code 30 against the mirror, DNL, INL -0.109 %, 0.0483 LSB, 0.0324 LSB  no row; works
-DAC             dac_static    ff_hot_low_supply    code 30 against the mirror, DNL, INL 0.0508 %, -0.0384 LSB, 0.0293 LSB no row; works
-DAC             dac_static    ss_cold_passives_low code 30 against the mirror, DNL, INL -0.188 %, 0.0486 LSB, 0.0354 LSB  no row; works
-DAC             dac_static    ff_hot_passives_high code 30 against the mirror, DNL, INL 0.116 %, -0.0388 LSB, 0.0266 LSB  no row; works
-=============== ============= ==================== ==================================== ================================= =================================
+=============== ============= ==================== ==================================== ================================= ==========================
+Bias            startup       ss_cold_high_supply  startup_settle                       25.12 ns                          missed
+Bias            startup       ss_cold_high_supply  startup_keeper_offset                13.08 mV                          met
+Bias            startup       ff_hot_low_supply    startup_settle                       23.77 ns                          met
+Bias            startup       ff_hot_low_supply    startup_keeper_offset                -9.375 mV                         met
+Bias            startup       ss_cold_passives_low startup_settle                       21.66 ns                          met
+Bias            startup       ss_cold_passives_low startup_keeper_offset                26.16 mV                          missed
+Bias            startup       ff_hot_passives_high startup_settle                       22.8 ns                           met
+Bias            startup       ff_hot_passives_high startup_keeper_offset                -14.77 mV                         met
+Comparator core core_dc       ss_cold_high_supply  core_overdrive_n                     208.1 mV                          met
+Comparator core core_dc       ss_cold_high_supply  core_overdrive_p                     416.1 mV                          met
+Comparator core core_dc       ss_cold_high_supply  core_mirror_margin_closed            132.9 mV                          met
+Comparator core core_dc       ss_cold_high_supply  core_mirror_margin_open              132.9 mV                          met
+Comparator core core_dc       ss_cold_high_supply  core_mirror_margin_clamped           129.5 mV                          met
+Comparator core core_dc       ss_cold_high_supply  core_hold_error                      0.4843 mV                         met
+Comparator core core_dc       ss_cold_high_supply  core_clamp_rest                      7.219e-05 uA                      met (below the unit check)
+Comparator core core_dc       ss_cold_high_supply  core_clamp_low                       3.257 uA                          missed
+Comparator core core_dc       ss_cold_high_supply  core_upper_clamp_high                0.0005019 uA                      met
+Comparator core core_dc       ff_hot_low_supply    core_overdrive_n                     283.3 mV                          met
+Comparator core core_dc       ff_hot_low_supply    core_overdrive_p                     638 mV                            met
+Comparator core core_dc       ff_hot_low_supply    core_mirror_margin_closed            160.1 mV                          met
+Comparator core core_dc       ff_hot_low_supply    core_mirror_margin_open              160.1 mV                          met
+Comparator core core_dc       ff_hot_low_supply    core_mirror_margin_clamped           -23.79 mV                         missed
+Comparator core core_dc       ff_hot_low_supply    core_hold_error                      0.3868 mV                         met
+Comparator core core_dc       ff_hot_low_supply    core_clamp_rest                      0.4532 uA                         missed
+Comparator core core_dc       ff_hot_low_supply    core_clamp_low                       159.7 uA                          missed
+Comparator core core_dc       ff_hot_low_supply    core_upper_clamp_high                0.4318 uA                         missed
+Comparator core core_dc       ss_cold_passives_low core_overdrive_n                     172.2 mV                          met
+Comparator core core_dc       ss_cold_passives_low core_overdrive_p                     125.9 mV                          met
+Comparator core core_dc       ss_cold_passives_low core_mirror_margin_closed            100.6 mV                          met
+Comparator core core_dc       ss_cold_passives_low core_mirror_margin_open              100.6 mV                          met
+Comparator core core_dc       ss_cold_passives_low core_mirror_margin_clamped           98.68 mV                          met
+Comparator core core_dc       ss_cold_passives_low core_hold_error                      0.2473 mV                         met
+Comparator core core_dc       ss_cold_passives_low core_clamp_rest                      0.3337 uA                         missed
+Comparator core core_dc       ss_cold_passives_low core_clamp_low                       439.7 uA                          missed
+Comparator core core_dc       ss_cold_passives_low core_upper_clamp_high                0.02454 uA                        met
+Comparator core core_dc       ff_hot_passives_high core_overdrive_n                     368.3 mV                          met
+Comparator core core_dc       ff_hot_passives_high core_overdrive_p                     882.6 mV                          met
+Comparator core core_dc       ff_hot_passives_high core_mirror_margin_closed            196.2 mV                          met
+Comparator core core_dc       ff_hot_passives_high core_mirror_margin_open              196.2 mV                          met
+Comparator core core_dc       ff_hot_passives_high core_mirror_margin_clamped           -19.79 mV                         missed
+Comparator core core_dc       ff_hot_passives_high core_hold_error                      0.5428 mV                         met
+Comparator core core_dc       ff_hot_passives_high core_clamp_rest                      0.002145 uA                       met
+Comparator core core_dc       ff_hot_passives_high core_clamp_low                       2.573 uA                          missed
+Comparator core core_dc       ff_hot_passives_high core_upper_clamp_high                0.02562 uA                        met
+Comparator core decision      ss_cold_high_supply  decision_error                       -5.149 uA                         met
+Comparator core decision      ss_cold_high_supply  decision_x_swing                     17.24 mV                          met
+Comparator core decision      ss_cold_high_supply  decision_hold_transient              1.796 mV                          met
+Comparator core decision      ss_cold_high_supply  decision_dip                         26.58 mV                          met
+Comparator core decision      ss_cold_high_supply  decision_cascode_margin              639 mV                            met
+Comparator core decision      ss_cold_high_supply  decision_laser_dev                   0.7117 %                          met
+Comparator core decision      ss_cold_high_supply  decision_iref_ripple                 0.0228 mV                         met (below the unit check)
+Comparator core decision      ff_hot_low_supply    decision_error                       -2.115 uA                         met
+Comparator core decision      ff_hot_low_supply    decision_x_swing                     14.59 mV                          met
+Comparator core decision      ff_hot_low_supply    decision_hold_transient              -0.2205 mV                        met
+Comparator core decision      ff_hot_low_supply    decision_dip                         20.11 mV                          met
+Comparator core decision      ff_hot_low_supply    decision_cascode_margin              274.2 mV                          met
+Comparator core decision      ff_hot_low_supply    decision_laser_dev                   0.4219 %                          met
+Comparator core decision      ff_hot_low_supply    decision_iref_ripple                 0.0341 mV                         met
+Comparator core decision      ss_cold_passives_low decision_error                       -3.59 uA                          met
+Comparator core decision      ss_cold_passives_low decision_x_swing                     16.46 mV                          met
+Comparator core decision      ss_cold_passives_low decision_hold_transient              1.891 mV                          met
+Comparator core decision      ss_cold_passives_low decision_dip                         6.422 mV                          met
+Comparator core decision      ss_cold_passives_low decision_cascode_margin              406.1 mV                          met
+Comparator core decision      ss_cold_passives_low decision_laser_dev                   0.4724 %                          met
+Comparator core decision      ss_cold_passives_low decision_iref_ripple                 0.0526 mV                         met
+Comparator core decision      ff_hot_passives_high decision_error                       -1.885 uA                         met
+Comparator core decision      ff_hot_passives_high decision_x_swing                     17.29 mV                          met
+Comparator core decision      ff_hot_passives_high decision_hold_transient              -1.074 mV                         met
+Comparator core decision      ff_hot_passives_high decision_dip                         43.22 mV                          met
+Comparator core decision      ff_hot_passives_high decision_cascode_margin              455.6 mV                          met
+Comparator core decision      ff_hot_passives_high decision_laser_dev                   -0.1754 %                         met
+Comparator core decision      ff_hot_passives_high decision_iref_ripple                 0.0395 mV                         met
+Latch           latch_trip    ss_cold_high_supply  latch_trip_point                     0.2455 mV                         met
+Latch           latch_trip    ss_cold_high_supply  latch_delay                          0.5545 ns                         met
+Latch           latch_trip    ff_hot_low_supply    latch_trip_point                     0.4922 mV                         met
+Latch           latch_trip    ff_hot_low_supply    latch_delay                          0.5843 ns                         met
+Latch           latch_trip    ss_cold_passives_low latch_trip_point                     0.2769 mV                         met
+Latch           latch_trip    ss_cold_passives_low latch_delay                          0.9494 ns                         met
+Latch           latch_trip    ff_hot_passives_high latch_trip_point                     0.2453 mV                         met
+Latch           latch_trip    ff_hot_passives_high latch_delay                          0.4399 ns                         met
+Data driver     databuf_edges ss_cold_high_supply  databuf_crossing                     865.8 mV                          met
+Data driver     databuf_edges ss_cold_high_supply  databuf_pulse                        1.451 ps                          met
+Data driver     databuf_edges ff_hot_low_supply    databuf_crossing                     710.9 mV                          met
+Data driver     databuf_edges ff_hot_low_supply    databuf_pulse                        3.051 ps                          met
+Data driver     databuf_edges ss_cold_passives_low databuf_crossing                     735.6 mV                          met
+Data driver     databuf_edges ss_cold_passives_low databuf_pulse                        4.23 ps                           met
+Data driver     databuf_edges ff_hot_passives_high databuf_crossing                     836.4 mV                          met
+Data driver     databuf_edges ff_hot_passives_high databuf_pulse                        1.736 ps                          met
+DAC             dac_static    ss_cold_high_supply  code 30 against the mirror, DNL, INL -0.117 %, 0.0483 LSB, 0.0324 LSB  no row; works
+DAC             dac_static    ff_hot_low_supply    code 30 against the mirror, DNL, INL 0.0491 %, -0.0384 LSB, 0.0293 LSB no row; works
+DAC             dac_static    ss_cold_passives_low code 30 against the mirror, DNL, INL -0.18 %, 0.0486 LSB, 0.0355 LSB   no row; works
+DAC             dac_static    ff_hot_passives_high code 30 against the mirror, DNL, INL 0.108 %, -0.0388 LSB, 0.0266 LSB  no row; works
+=============== ============= ==================== ==================================== ================================= ==========================
 
 What the crossings found
 ------------------------
 
-Two rows miss at a crossing beyond what they do at the locked corners, and
-both are on the pending list under ``corner_crossings``:
+Two rows miss at a crossing beyond what they do at the locked corners. Both
+are on the pending list under ``corner_crossings``:
 
-- ``startup_settle`` takes 24.8 ns at ``ff_hot_low_supply`` against 24 ns.
-  At the locked corners the cascode bias ``ncas`` is the last node to
-  settle; which node is last at this crossing has not been read yet.
-- The upper clamp passes 0.43 uA at ``ff_hot_low_supply`` against 0.12 uA. It
-  holds its row at the locked corners with almost no margin (0.119 uA at sf).
+- ``startup_settle`` takes 25.1 ns at ``ss_cold_high_supply`` against 24 ns,
+  and the follower load's gate line ``vload`` is the last node. The line
+  follows ``vcu``, whose slow tail follows the last millivolt of ``iref``,
+  and its diode's overdrive is about three times the mirror unit's, so the
+  tail is three times larger on ``vload`` (section Line capacitor that
+  slowed the start-up of the document Design failures). The earlier miss at
+  ``ff_hot_low_supply`` is mended: 23.8 ns there, with ``ncas`` the last
+  node, since the cascode branch keeps 94 uA.
+- The upper clamp passes 0.43 uA at ``ff_hot_low_supply`` against 0.12 uA,
+  as before. At 1.62 V and 85 C, X at V_R + 250 mV lies only about 0.3 V
+  over the clamp's gate; a higher gate would leave the clamp short of the
+  594 uA excess at code 63 (``overload_x_high``). It was not mended.
 
 The lower clamp's rows, the mirror margin under the clamp and the keeper level
 miss here as they do at the locked corners, where they are pending already.
 The latch, the DAC, the data driver and the decision point work at every
-crossing: the decision-point error stays within -5.4 to -1.7 uA, and A's hold
-and dip rows hold.
+crossing: the decision-point error stays within -5.1 to -1.9 uA, A's hold
+and dip rows hold, the laser current at mid-bit stays within 0.8 % of its
+settled value and ``iref``'s ripple at mid-bit under 0.06 mV.

@@ -17,14 +17,22 @@ node's reset. During zeros and gaps a compensation network carries the
 mirror's current instead. It is a switch driven by DB and D, the mirror image
 of S1, fed from a biased follower whose gate comes from a replica MOS diode.
 The switch node therefore does not move when S1 turns off, and the NMOS and
-PMOS injections of S1 cancel. This is how the macro holds its decision point
-within 15 uA of the reference, untrimmed, up to 1 Gb/s and a zero density of
-0.75. The electrical characteristics below give the figures.
+PMOS injections of S1 cancel. While S1 conducts, a sink on a gate line of its
+own draws the same current from the follower, so the follower carries one
+current in ones and zeros and its output does not step at the edges; in zeros
+and gaps the sink draws nothing. This is how the macro holds its decision
+point within 15 uA of the reference, untrimmed, up to 1 Gb/s and a zero
+density of 0.75. The electrical characteristics below give the figures.
 
-The macro has two parts. ``apc_analog`` holds the comparator core (drawn and
-simulated from its extracted layout), the bias block, the latch, the DAC and
-the data driver, on ``vdda``. ``apc_ctrl`` is the counter with its burst
-control, a SystemVerilog module that goes through the stock OpenROAD flow on
+The macro has two parts. ``apc_analog`` holds the comparator core, the bias
+block, the latch, the DAC and the data driver, on ``vdda``. The comparator
+core holds S1, the compensation network with its follower load, the node's
+reset, sample and clamp devices and the reference mirror; it is drawn and
+simulated from its extracted layout. The bias block derives every bias line
+from ``iref``: the mirror's cascode gate; the rest level and the gates of the
+follower and both clamps, each from a replica; and the follower load's gate
+line, a diode of its own. ``apc_ctrl`` is the counter with its burst control,
+a SystemVerilog module that goes through the stock OpenROAD flow on
 sky130_fd_sc_hd and runs on ``vddd`` at the same voltage, clocked at 250 MHz.
 The laser and the monitor photodiode are yours and sit outside the macro.
 
@@ -39,7 +47,9 @@ Block diagram
                       |
     mon = X ----------+---- S1 (D, DB) ----+---- A ---- cascode mirror ---- vssa
       |   |                                |            (540 uA from iref)
-      |   |                                +---- compensation switch (DB, D) ---- Y ---- follower
+      |   |                                +---- compensation switch (DB, D) ---- Y ---- follower (vcb)
+      |   |                                                                       |
+      |   |                                                                       +---- follower load (vload), in ones
       |   +---- reset (rst_int), sample (smp) ---- R (2 pF)
       |   +---- lower and upper clamps
       |
@@ -50,7 +60,8 @@ Block diagram
                                                   pwr_dn, init[5:0]
     data, pwr_dn ----> apc_databuf ----> D, DB ----> S1, compensation switch, DAC data pair
 
-    apc_bias: cascode, follower and clamp biases, rest level V_R, keeper, power-down, start-up
+    apc_bias: cascode, follower, clamp and follower-load (vload) biases, rest level V_R, keeper,
+              power-down, start-up
 
 Pins
 ----
@@ -254,9 +265,10 @@ Power-down and wake-up
 
 ``pwr_dn`` acts on the analog blocks at once. It cuts every bias, holds D low
 and DB high whatever ``data`` does, and pulls ``iref`` to ``vssa``. A keeper
-holds X and R near V_R while the biases are off. The counter sees
-``pwr_dn`` after two synchroniser edges, then parks the node, issues no strobe
-and keeps its code.
+holds X and R near V_R while the biases are off, and the mirror's cascode
+gate and the follower load's gate line are parked on the keeper's level. The
+counter sees ``pwr_dn`` after two synchroniser edges, then parks the node,
+issues no strobe and keeps its code.
 
 =============================== ===============================================
 Event                           Timing
@@ -355,45 +367,65 @@ What is not met
 ---------------
 
 The items below stand on the pending list, ``signoff/pending``. Figures are
-from the sign-off run of commit 21348fb, with the comparator core simulated
-from its extracted layout.
+from the sign-off run of commit TODO-FIGURE, with the comparator core
+simulated from its extracted layout, unless another run is named.
 
-- The active supply current is 1788 uA at tt against the specification's
-  1500 uA, after three recorded attempts at a constant follower current. The
-  two that brought it down to 1406 uA disturbed the mirror's bias lines,
-  moving the decision point or the loop, and were taken back.
-- The lower clamp leaks 0.33 uA into X at rest and 439 uA at V_R - 250 mV at
-  ss_cold, against 0.12 uA. With no monitor current the clamp carries the
-  reference, and the mirror then runs 28.6 mV out of saturation at ff_hot,
+- The active supply current is
+  TODO-FIGURE(active supply current at tt; item stands only if still pending)
+  at tt against the specification's 1500 uA. Three earlier follower loads
+  are recorded as attempts; the two that saved current disturbed the
+  mirror's bias lines, moving the decision point or the loop, and were taken
+  back. The present load, switched off in zeros from a gate line of its own,
+  is the fourth.
+- The lower clamp leaks
+  TODO-FIGURE(lower clamp current at rest, worst corner) into X at rest and
+  TODO-FIGURE(lower clamp current at V_R - 250 mV, worst corner) at
+  V_R - 250 mV, against 0.12 uA. With no monitor current the clamp carries
+  the reference, and the mirror then runs out of saturation by
+  TODO-FIGURE(mirror margin with the lower clamp carrying the reference, worst corner),
   as it does at code 0 under overload. These follow from one cause, the
   clamp's level against the mirror's margin over the corners, and three
   attempts are recorded.
-- In power-down the keeper's level sits 26.3 mV from V_R at ss_cold, against
-  the project's 20 mV, after three recorded attempts.
+- In power-down the keeper's level sits
+  TODO-FIGURE(keeper level against V_R, worst corner) from V_R, against the
+  project's 20 mV, after three recorded attempts.
 - Run once at the crossings of the specification's ranges, on the schematic
   of commit 2581063, the biases took 24.8 ns to settle at ff, 85 C and
   1.62 V (limit 24 ns), and the upper clamp passed 0.43 uA there (limit
   0.12 uA). Neither is mended yet, and the crossings have not been run again
   on the drawn core.
-- At release ``ncas`` falls to about 0.6 V before the bias block's master
-  conducts, and Y, X and R dip by 83 to 117 mV. The first burst after
-  wake-up then decides 11.5 uA from the reference at sf, within its row but
-  7.5 uA from the same corner's steady-state decision (Design review, section
+- At release ``ncas`` falls to about
+  TODO-FIGURE(lowest ncas after release) before the bias block's master
+  conducts, and Y, X and R dip by
+  TODO-FIGURE(dip of Y, X and R after release, range over the corners). The
+  first burst after wake-up then decides
+  TODO-FIGURE(first-burst decision-point error, worst corner) from the
+  reference, within its row but
+  TODO-FIGURE(first-burst error less the same corner's steady-state error)
+  from the same corner's steady-state decision (Design review, section
   Changed plan, case N1).
 - While D and DB overlap, X is tied to Y, which cuts the decision slope to
-  about 43 % of the ideal integrator's. Every voltage error at the strobe
-  therefore counts about 2.3 times more in current (Design review, section
-  Changed plan, case N2).
-- The switch node A rises about 40 mV for 100 ps at each edge at sf, which no
-  row reads, and dips up to 48.6 mV below its level in the ones at ff_hot,
-  close to the project's 50 mV. Its cause is not found yet (Design review,
-  section Changed plan, case N5).
+  about
+  TODO-FIGURE(decision slope as a fraction of the ideal integrator's, tt, 1 Gb/s, zero density 0.5)
+  of the ideal integrator's. Every voltage error at the strobe therefore
+  counts about
+  TODO-FIGURE(factor on voltage errors at the strobe, inverse of that fraction)
+  times more in current (Design review, section Changed plan, case N2).
+- The switch node A rises about
+  TODO-FIGURE(A's upward spike at each edge, height and width, sf) at each
+  edge at sf, which no row reads, and dips up to
+  TODO-FIGURE(A's lowest point below its level in the ones, worst corner)
+  below its level in the ones, against the project's 50 mV. Its cause is not
+  found yet (Design review, section Changed plan, case N5).
 - At ss_cold the lower clamp's rest current and the latch's kickback move
   X - R between the strobes of the trip search, so the decision figures there
-  carry about 0.5 uA from the search, and the model, whose latch deck has no
-  leakage, sits 1.6 uA from the transistors there.
-- The whole CI run took 89 to 119 CPU-minutes in four runs of the same
-  benches, against the project's aim of 100.
+  carry about 0.5 uA from the search (sign-off run of commit 26e456a), and
+  the model, whose latch deck has no leakage, sits
+  TODO-FIGURE(model less extracted core, decision point at ss_cold) from the
+  transistors there.
+- The whole CI run took
+  TODO-FIGURE(CPU-minutes of the whole CI run, clean clone) against the
+  project's aim of 100.
 
 Plots
 -----
@@ -431,7 +463,8 @@ release:
 
 .. image:: plot_wakeup.png
 
-The comparator core as drawn by ``layout/apc_core.tcl``, 189.7 by 159.2 um,
-drawn from its GDS by ``layout/plot.py``:
+The comparator core as drawn by ``layout/apc_core.tcl``,
+TODO-FIGURE(core width by height, um), drawn from its GDS by
+``layout/plot.py``:
 
 .. image:: apc_core_layout.png

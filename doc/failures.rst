@@ -56,7 +56,58 @@ Follower load and the active current
    triode and saturation at every bit: in the sign-off run of commit 6f3c678
    the loop settled at codes 31 and 32 and the first burst after wake-up
    decided +35 to +56 uA, while the decision bench, which refers its currents
-   to operating points, did not see it. The row is pending.
+   to operating points, did not see it. The row stayed pending until the load
+   got a gate line of its own (next entries).
+
+Follower load switched at its drain by D
+   The first cut of the load on its own line kept the drain switch, gated by
+   D so that the load would take Y's current before the compensation switch
+   let go. The follower then carried the mirror and the load together
+   through both D/DB overlaps, and the load's node, charged from 0 V out of
+   Y at each one, took about 40 fC more. Y sagged 10 to 15 mV through the
+   burst: at ff_hot, 1 Gb/s, zero density 0.5, A in the zeros sat 11.4 mV
+   under A in the ones and the decision point moved to +14.3 uA (schematic,
+   runs outside CI). The switch now sits in the load's source, so its drain
+   stays on Y, and shares the compensation PMOS's gate.
+
+Follower load fed from the PMOS master
+   The load's diode first took its current from a copy of ``p0``. The master
+   sits at about 0.6 V source-drain voltage and the copy at 1.15 V, so the
+   copy ran 13 % high at tt and 27 % at ff_hot, and a load of L = 0.15 lost
+   another 9 % to the lower drain voltage it sees: 600 to 760 uA against the
+   mirror's 540 uA (operating points on the schematic). The diode now copies
+   the upper clamp's replica diode, whose standard-threshold PMOS sits at
+   0.7 to 0.85 V, and the load is drawn at L = 0.35: within -7 to +5 % over
+   the corners.
+
+Channel charge of the load on its own line
+   At each one the load's channel forms out of its gate line and gives the
+   charge back at the zero: 12 mV on 1 pF at ss_cold, for a load of 30 um by
+   0.35 um. A dummy on the switch's gate that returns the charge cut it to
+   3 mV, but it added 29 fF to ``comp_gate_p`` (26 uA at 1 Gb/s) and slowed
+   the compensation PMOS: A's dip read 49.2 mV at ff_hot on the extracted
+   core. The load is now 15 fingers of 1 um, which takes half the charge, on
+   0.13 pF and no dummy; the line's own diode brings it back within the one.
+
+Hand-over timed by a latch on D and DB
+   A latch set in the zeros and reset in the ones told the rising overlap from
+   the falling one, so that the load could follow D's rise and DB's rise.
+   It cost 43 uA at 1 Gb/s (schematic) and still took Y's current 150 ps after
+   S1 began to take A's at ss_cold, behind the logic's own delay. Gating the
+   load's switch with D alone made the hand-over make-before-break at both
+   edges, but the follower then carried the mirror and the load together
+   through both overlaps: 1530 uA on the extracted core against 1433 uA with
+   the switch on ``comp_gate_p``. Neither was kept; the hand-over is listed
+   on ``signoff/pending``.
+
+Line capacitor that slowed the start-up
+   At release ``vload`` follows ``vcu``, which overshoots while ``iref`` does,
+   and then settles through its own diode. With 1 pF on the line it settled
+   22 to 33 ns after release, with 0.5 pF 20 to 25 ns and with 0.24 pF up to
+   26 ns (extracted core, fs), against the 24 ns of ``startup``. Parking the
+   line on the keeper level in power-down, and closing its diode's foot only
+   once the feed arrives, did not help: the overshoot sets the time. The line
+   carries 0.13 pF now.
 
 Ringing on Y
    With the follower gate's hold capacitor lifted for start-up, the follower's
@@ -298,6 +349,32 @@ Bias start-up slowed by the drawn core
    current with its diode scaled to keep ``ncas`` within 1 mV of its level
    at ss_cold (an equal scaling lowered it 9 mV and the mirror's margin to
    97 mV). ``startup`` then reads 22.1 to 23.8 ns on the extracted core.
+
+Bias branches cut for the active current
+   Cutting the ``ncas`` branch to 39 uA made it settle 30 ns after release
+   (schematic). A boost during the parked time after release, three times
+   the branch's current until ``rst_int`` first fell, did not help: ``p0``,
+   which feeds every PMOS branch, arrives only as ``iref`` rises, about 10 ns
+   after release, and the boost's end stepped ``ncas`` by 25 mV. At 78 uA
+   ``ncas`` settled in 24.4 ns on the extracted core; the branch runs at
+   94 uA. Halving the follower replica made ``vcb`` and ``vrep`` settle at
+   25 ns and moved the keeper's offset by 10 mV at ff_hot; halving the
+   master made ``iref`` settle 3 ns later; halving the upper clamp's replica
+   slowed ``vcu`` and ``vload`` past 26 ns; halving the lower clamp's
+   replica and the rest-level divider raised the clamp's rest current from
+   0.33 to 0.76 uA and the keeper's offset to 32 mV at ss_cold (schematic).
+   None of these was kept. A narrower ``ncas`` diode, at the old density,
+   raised the mirror's margin to 137 mV but lowered its clamped margin to
+   -77.5 mV at ff_hot, so the diode keeps the width that leaves 100.6 mV and
+   -19.8 mV (extracted core).
+
+Gate contacts shorted by the guard ring's strap
+   The follower load's sink is 15 fingers of 1 um. At L = 0.15 and 0.25 the
+   kit's generator put every other gate contact above the fingers, and the
+   strap that joins the guard ring's top side to its riser ran over them: LVS
+   found 7 of the 15 fingers with their gate on ``vssa``. At L = 0.35 the
+   contacts fit below the fingers; the schematic's sink and diode are drawn
+   at that length.
 
 Trip search contradicting itself on the extracted core
    In the first sign-off run on the extracted core, one ss_cold mismatch

@@ -385,8 +385,11 @@ tapring nsd nsc {*}$welltap
 set cursor [expr {$nx2 + 0.6 + 2.5}]
 
 place MKN $nlvt {w 0.42 l 20 nf 1} 0
-place MLY $nfet {w 20 l 0.15 nf 1} 3.0
-place MLS $nfet {w 10 l 0.15 nf 1} 3.4
+# Follower load between the keeper and the compensation driver. Its 1 um
+# fingers need L = 0.35: at 0.15 and 0.25 the generator puts every other gate
+# contact above the fingers, where the guard ring's strap shorts it to vssa.
+place MLU $nfet {w 1 l 0.35 nf 15} 4.6
+place MLY $nfet {w 5 l 0.15 nf 1} 3.4
 place MGCN $nfet {w 6 l 0.15 nf 1} 3.4
 place MGCP $pfet {w 12 l 0.15 nf 1} 3.4
 place MCP $plvt {w 10 l 0.35 nf 4} 4.2
@@ -427,7 +430,7 @@ set rowbottom [expr {min($rowbottom, $ny1 - 0.6)}]
 set ytrack [expr {$rowtop + 2.0}]
 foreach {net w} {d 0.8 shield 0.6 db 0.8 vssa 2.0 vdda 2.0 y 1.5 x 2.0 r 0.8 vkeep 0.6
                  vcb 0.6 vcl 0.6 vcu 0.6 rst_int 0.6 rstb 0.6 smp 0.6 smpb 0.6
-                 comp_gate_p 0.6 s1_gate_p 0.6} {
+                 comp_gate_p 0.6 s1_gate_p 0.6 vload 0.6} {
     track $net [expr {$ytrack + $w / 2.0}] $w
     set ytrack [expr {$ytrack + $w + 0.6}]
 }
@@ -449,8 +452,8 @@ lassign $welltap tx1 ty1 tx2 ty2
 via1 [expr {$tx1 + 0.6}] $ty2
 stub vdda [expr {$tx1 + 0.6}] $ty2
 wire MKN {{E y s0} {O vkeep s1} {G vdda c} {R vssa r1}}
-wire MLY {{E y r1} {O load r2} {G comp_gate_p r3} {R vssa c}}
-wire MLS {{E vdda r1} {O load r2} {G db r3} {R vssa c}}
+wire MLU {{E y l1} {E y l2} {O load r1} {O load r2} {G vload r3} {R vssa c}}
+wire MLY {{E load r1} {O vssa r2} {G comp_gate_p r3} {R vssa c}}
 wire MGCN {{E comp_gate_p r1} {O vssa r2} {G db r3} {R vssa c}}
 wire MGCP {{E comp_gate_p r1} {O vdda r2} {G db r3} {R vdda c}}
 wire MCP {{E y s4} {O a s1} {O a s3} {G comp_gate_p l1} {R y s2}}
@@ -511,8 +514,8 @@ proc ufinger {k} {
     return [lindex {A B B A} [expr {($k - 1) % 4}]]
 }
 
-# Lower channel gets iref and the load's return
-foreach {net w} {iref 1.0 vssa_low 1.5} {
+# Lower channel gets iref
+foreach {net w} {iref 1.0} {
     track $net [expr {$ytrack - $w / 2.0}] $w
     set ytrack [expr {$ytrack - $w - 0.6}]
 }
@@ -650,12 +653,6 @@ rect m2 [expr {$ringx1-0.2}] [expr {$busy-2.0}] [expr {$ringx2+0.2}] [expr {$rin
 rect via1 [expr {$ringx1+0.3}] [expr {$ringy1-0.13}] [expr {$ringx2-0.3}] [expr {$ringy1+0.13}]
 set busbottom [expr {$busy - 2.0}]
 
-### Follower load beside the array
-puts "layout: follower load"
-set cursor [expr {$ringx2 + 3.0}]
-place MLU $nfet {w 5 l 1 nf 30} 0 $uy
-wire MLU {{E vssa_low s0} {E vssa_low s30} {O load s15} {G iref s8} {R vssa_low s22}}
-
 ### Returns
 # The array's source bus is fed at its centroid alone, by a short metal3
 # feed down to the vssa pin. The other returns come to the pin along a
@@ -675,14 +672,6 @@ rect m3 [expr {$pinx-1.5}] [expr {$trunky-1.5}] [expr {$pinx+1.5}] [expr {$vssay
 riser vssa $pinx $trunky $vssay
 reach vssa [expr {$pinx-1.2}]
 for {set k -1} {$k <= 1} {incr k} { via2 [expr {$pinx+$k}] $vssay }
-# The load's return joins the other returns at the pin
-set lowx 1.0
-rect m3 [expr {$lowx-0.25}] [tracky vssa_low] [expr {$lowx+0.25}] $vssay
-via2 $lowx [tracky vssa_low]
-via2 $lowx $vssay
-riser vssa $lowx [tracky vssa_low] $vssay
-reach vssa_low $lowx
-reach vssa $lowx
 
 ### Capacitors above the channel
 # Top plates (metal4) reach down past the bottom plate's edge to a via3
@@ -737,25 +726,27 @@ proc capwire {name topnet count} {
 set capy [expr {$channeltop + 29.0}]
 capacitor CY 80 50 [expr {$axis - 46.0}] $capy
 capacitor CR 32 32 [expr {$rowright - 20.0}] [expr {$capy - 4.0}]
+# The follower load's line capacitor sits between Y's and R's
+capacitor CL 8 8 [expr {$axis + 40.0}] [expr {$capy + 20.0}]
 capwire CY y 3
 capwire CR r 2
+capwire CL vload 1
 
 ### Pins
-# Every pin is a metal2 track end on the right side, but vcb and vkeep, on
-# the left, D and DB, which leave at the top edge above the axis, iref and
-# ncas, at the bottom edge,
-# and vssa, whose pin is the foot of the array's feed, where the trunk of
-# the other returns ends.
+# Every pin is a metal2 track end on the right side, but vcb, vkeep and
+# vload, on the left, D and DB, which leave at the top edge above the axis,
+# iref and ncas, at the bottom edge, and vssa, whose pin is the foot of the
+# array's feed, where the trunk of the other returns ends.
 puts "layout: pins"
 set pinright [expr {$rowright + 4.0}]
 set index 0
 foreach net {x r rst_int smp vcl vcu vdda} {
     reach $net $pinright
 }
-# The follower's gate and the keeper's level leave at the left edge,
-# beside the follower and the keeper
+# The follower's gate, the keeper's level and the follower load's gate leave
+# at the left edge, beside the follower, the keeper and the load
 set pinleft -6.0
-foreach net {vcb vkeep} {
+foreach net {vcb vkeep vload} {
     reach $net $pinleft
 }
 # iref and ncas leave at the bottom edge beside the array's feed, so that
@@ -803,7 +794,7 @@ foreach net {x r rst_int smp vcl vcu vdda} {
     set y [dict get $t y]
     pin $net metal2 [expr {$pinright - 0.5}] [expr {$y - $hw}] [expr {$pinright - 0.1}] [expr {$y + $hw}]
 }
-foreach net {vcb vkeep} {
+foreach net {vcb vkeep vload} {
     set t [dict get $tracks $net]
     set hw [expr {[dict get $t w] / 2.0 - 0.05}]
     set y [dict get $t y]

@@ -22,6 +22,7 @@ def log(pairs=SEARCH, **values):
     defaults = {"center_ua": 0, "step_ua": 6, "ilaser_ua": 540, "iref_ua": 540,
                 "diff_high_mv": 3, "diff_low_mv": -9, "swing_high_mv": 20, "swing_low_mv": -35,
                 "cascode_margin_mv": 120, "zero_density": 0.5,
+                "laser_dev_high_pct": 0.4, "laser_dev_low_pct": -0.7, "iref_ripple_mv": 0.1, "iref_spike_mv": 0.6,
                 **{f"hold_mv_{p}": 2 for p in range(8)}, **{f"dip_mv_{p}": 10 for p in range(8)}}
     defaults.update(search(pairs))
     defaults.update(values)
@@ -58,7 +59,9 @@ def test_moved_pair_is_read_from_the_last_pass():
                       "decision_center_ua = -20", "decision_step_ua = 6", "decision_ilaser_ua = 540",
                       "decision_iref_ua = 540", "decision_diff_high_mv = 3", "decision_diff_low_mv = -3",
                       "decision_swing_high_mv = 5", "decision_swing_low_mv = -4",
-                      "decision_cascode_margin_mv = 100", "decision_zero_density = 0"]
+                      "decision_cascode_margin_mv = 100", "decision_zero_density = 0",
+                      "decision_laser_dev_high_pct = 0", "decision_laser_dev_low_pct = 0",
+                      "decision_iref_ripple_mv = 0", "decision_iref_spike_mv = 0"]
                      + [f"decision_{name} = {value}" for name, value in search([(-1, 0), (1, 1.8)] * 5).items()])
     values = decision.figures(results.read(text))
     assert values["error_ua"] == pytest.approx(-20)
@@ -150,6 +153,19 @@ def test_hand_over_figures():
     assert values["hold_mv"] == pytest.approx(3)
     assert values["dip_mv"] == pytest.approx(30)
     assert values["cascode_margin_mv"] == pytest.approx(120)
+
+
+def test_laser_deviation_keeps_the_larger_side_and_its_sign():
+    assert decision.laser_and_reference(log())["laser_dev_pct"] == pytest.approx(-0.7)
+    assert decision.laser_and_reference(log(laser_dev_high_pct=1.2))["laser_dev_pct"] == pytest.approx(1.2)
+    values = decision.laser_and_reference(log())
+    assert values["iref_ripple_mv"] == pytest.approx(0.1)
+    assert values["iref_spike_mv"] == pytest.approx(0.6)
+
+
+def test_missing_laser_figure_fails():
+    with pytest.raises(results.MissingFigure):
+        decision.laser_and_reference(log(laser_dev_low_pct="missing"))
 
 
 def test_largest_dip_either_order():

@@ -23,8 +23,8 @@ Vd d 0 0
 Vdb db 0 {vdd}
 Vrst rst_int 0 {vdd}
 Vsmp smp 0 {vdd}
-Xbias iref ncas vcb vcl vcu vkeep pwr_dn vdda vssa apc_bias
-Xcore core_x core_r iref d db rst_int smp ncas vcb vcl vcu vkeep vdda vssa apc_core
+Xbias iref ncas vcb vcl vcu vkeep vload pwr_dn vdda vssa apc_bias
+Xcore core_x core_r iref d db rst_int smp ncas vcb vcl vcu vkeep vload vdda vssa apc_core
 
 * Latch inputs at V_R: photodiode and chip on x, R's MIM on r
 * The bias resistors are noiseless, because kT/C of both nodes is counted

@@ -16,8 +16,8 @@ Vd d 0 {dataon*vdd}
 Vdb db 0 {(1-dataon)*vdd}
 Vrst rst_int 0 {reset*vdd}
 Vsmp smp 0 {reset*vdd}
-Xbias iref ncas vcb vcl vcu vkeep pwr_dn vdda vssa apc_bias
-Xcore x r iref d db rst_int smp ncas vcb vcl vcu vkeep vdda vssa apc_core
+Xbias iref ncas vcb vcl vcu vkeep vload pwr_dn vdda vssa apc_bias
+Xcore x r iref d db rst_int smp ncas vcb vcl vcu vkeep vload vdda vssa apc_core
 
 * X held at V_R, its current sensed
 Vforce xforce 0 dc {level} ac 1

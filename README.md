@@ -2,32 +2,36 @@
 
 bedrail-apc is a burst-mode automatic power control macro for the upstream laser driver of a passive-optical-network transmitter, in SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). At the end of each burst it decides whether the monitor photodiode current was above or below a 540 uA reference, and a 6-bit up/down counter moves the modulation DAC one code, 18 uA a step. Code 30 balances the reference.
 
-The decision is made on one integrating node. The monitor photodiode's own 10 pF integrates the difference between monitor and reference current through a data-gated CMOS switch S1. The compensation network, a DB-gated switch and a biased follower (the double-gate path) with its replica MOS diode, feeds the mirror from a held level during zeros, so that the switch node does not move when S1 turns off and the NMOS and PMOS injections of S1 cancel. A StrongARM latch compares the node with a reference sampled after each burst reset.
+The decision is made on one integrating node. The monitor photodiode's own 10 pF integrates the difference between monitor and reference current through a data-gated CMOS switch S1. The compensation network, a DB-gated switch and a biased follower (the double-gate path) with its replica MOS diode, feeds the mirror from a held level during zeros, so that the switch node does not move when S1 turns off and the NMOS and PMOS injections of S1 cancel. While S1 conducts, a sink on a gate line of its own draws the same current from the follower, so the follower carries one current in ones and zeros; in zeros and gaps the sink draws nothing. A StrongARM latch compares the node with a reference sampled after each burst reset.
 
 ```
                  vdda
                   |
-        photodiode (bench)        +------------- apc_bias: cascode, follower and clamp biases,
-                  |               |               rest level, keeper, power-down, start-up
-   mon = X -------+---- S1 ----+-- A --- mirror (540 uA, cascoded) --- vssa
-           |      |   (D, DB)  |
-           |      |            +-- compensation switch (DB, D) -- Y -- follower (vcb)
-           |      |                                               |-- follower load (ones), 8 pF
-           |      +-- reset (rst_int) ------------------------------- Y
+        photodiode (bench)
+                  |
+   mon = X -------+---- S1 (D, DB) ----+-- A --- mirror (540 uA, cascoded) --- vssa
+           |      |                    |
+           |      |                    +-- compensation switch (DB, D) -- Y --+-- follower (vcb), 8 pF
+           |      |                                                           +-- follower load (ones): sink on vload,
+           |      |                                                               switched at its source by comp_gate_p
+           |      +-- reset (rst_int) ------------------------------------------- Y
            |      +-- sample (smp) -- R (2 pF MIM)
            |      +-- lower clamp (vcl), upper clamp (vcu)
            +-- apc_latch (X vs R, strobe) -- dec --> apc_ctrl (counter) --> code[5:0]
                                                                               |
    data, pwr_dn --> apc_databuf --> D, DB --> S1, compensation switch, DAC pair
                                                   apc_dac (6 bits, 18 uA) --> iout (laser), ioutb
+
+   apc_bias --> ncas, vcb, vcl, vcu, vkeep, vload --> apc_core (the devices on X, A and Y above)
+     cascode, follower, clamp and follower-load biases, rest level, keeper, power-down, start-up
 ```
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| Comparator core | `circuits/apc_core.sp`, drawn by `layout/apc_core.tcl` | S1 and the compensation switch with their PMOS gate drivers, the follower, its load and the 8 pF hold capacitor on Y; the reset and sample switches, R's 2 pF, the keeper and both clamps; the cascode mirror. One leaf cell, simulated from its extracted layout |
-| Bias | `circuits/apc_bias.sp` | Cascode, follower, clamp and rest-level biases, keeper divider, power-down and start-up |
+| Comparator core | `circuits/apc_core.sp`, drawn by `layout/apc_core.tcl` | S1 and the compensation switch with their PMOS gate drivers, the follower and the 8 pF hold capacitor on Y; the follower load, a sink on its own gate line `vload` (0.13 pF there) switched at its source by the compensation PMOS's gate; the reset and sample switches, R's 2 pF, the keeper and both clamps; the cascode mirror. One leaf cell, simulated from its extracted layout |
+| Bias | `circuits/apc_bias.sp` | Cascode (a 94 uA branch at tt), follower, clamp and rest-level biases; the follower load's gate line `vload`, a diode fed from a copy of the upper clamp's replica and parked on the keeper level in power-down; keeper divider, power-down and start-up |
 | Latch | `circuits/apc_latch.sp` | StrongARM latch with kickback dummies and an SR output latch |
 | DAC | `circuits/apc_dac.sp` | 63 unit cells as one multi-finger device a bit, code switches and the data pair (generated by `scripts/generate_dac.py`) |
 | Data driver | `circuits/apc_databuf.sp` | D and DB from a cross-coupled latch, overlapping high, held in power-down |
@@ -49,149 +53,60 @@ The decision is made on one integrating node. The monitor photodiode's own 10 pF
 | `pwr_dn` | input | Power-down: every bias off, D low and DB high whatever `data` does |
 | `dec` | output | Decision, 1 when the monitor current was above the reference |
 
-The benches drive every digital input through the kit's buf_2, the cell that drives the counter's outputs in the flow's netlist, and load `dec` with an inv_1. The latch buffers `strobe` itself, because its trip point follows the strobe's edge.
-
 ## Results
 
-The comparator core is simulated from its extracted layout in every row; the other blocks from their schematics, with estimated wire loads between blocks. The column "Extracted core" comes from the sign-off runs of commit 21348fb (`signoff run` of `signoff/apc.toml` and `signoff/core.toml`, the whole of `.ci/run` in a clean clone on this machine); later commits change documents only. The column "Model" is the per-burst model in the same run, from the parameters that its bench measured at each corner (`doc/model.rst`). The column "Schematic" is `signoff sim` of the same circuits (commit 4fa2aea, whose circuits and benches 21348fb keeps) with every block on its schematic (`--schematic`), at every row's corners, without mismatch samples and without the loops. The datasheet, `doc/datasheet.rst`, gives each figure's least, typical and greatest value in all three. A row marked pending is on `signoff/pending` with its reason.
+Every figure is from the sign-off run of commit TODO-FIGURE: `signoff run` of `signoff/apc.toml` and `signoff/core.toml`, the whole of `.ci/run` in a clean clone on this machine. The column "Extracted core" simulates the comparator core from its extracted layout and the other blocks from their schematics, with estimated wire loads between blocks. The column "Model" is the per-burst model in the same run, from the parameters that its bench measured at each corner (`doc/model.rst`). The column "Schematic" is TODO-FIGURE: `signoff sim` of the same circuits with every block on its schematic (`--schematic`), at every row's corners. "Where" names the case of the extracted core's worst figure. The first fourteen rows are the specification's, the others the project's own. A row marked pending is on `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gives each figure's least, typical and greatest value.
 
-| Row | Limit | Model | Schematic | Extracted core | Where (extracted) | Status |
+| Row | Limit | Model | Schematic | Extracted core | Where | Status |
 |---|---|---|---|---|---|---|
-| Decision-point error, 500 Mb/s and 1 Gb/s, zero density 0 to 0.75 | within 15 uA | -5.58 to +0.92 uA | -6.44 to +0.79 uA | -4.49 uA (range -4.49 to +0.95) | ss_cold, 1 Gb/s, zero density 0.75 | met |
-| Decision-point error with the core drawn (`signoff/core.toml`), 1 Gb/s, zero density 0.75 | within 15 uA | | | -4.92 uA (range -4.92 to +0.25) | ss_cold | met |
-| Decision-point mismatch, sigma of 30 samples | 13.3 uA (40 uA at 3 sigma) | | not run | 6.02 uA (4.81 uA at ss_cold) | tt | met |
-| Decision-point mismatch goal, sigma | 8.3 uA (25 uA at 3 sigma) | | not run | 6.02 uA | tt | met (stretch) |
-| Whole loop at typical, 64-bit bursts, from code 26 | 1 LSB from code 30 | | not run | 1 LSB | all six cases | met |
-| Whole loop at every corner against the model's codes | 1 LSB | 27 28 29 30 29 30 29 30 | not run | 0 LSB; 27 28 29 30 29 30 29 30 at every corner | 1 Gb/s, zero density 0.5, 32-bit bursts | met |
-| Wake-up, release to mirror current within 2 % | 25 ns | | 17.5 ns | 16.7 ns | ss_cold | met |
-| Decision of the first burst after release | within 15 uA | | -9.18 uA (range -9.18 to -1.02) | -11.46 uA (range -11.46 to -2.47) | sf | met |
-| Active supply current, 1 Gb/s, zero density 0.5 | 1500 uA | | 1654 uA | 1788 uA | tt | pending after three attempts |
-| Power-down current, 1.98 V, 85 C, data toggling | 5 uA | | 3.33 uA | 3.33 uA | ff_hot | met |
-| Model against transistors, 1 Gb/s, zero density 0.5 | within 5 uA | | | -1.61 uA (range -1.61 to -0.02) | ss_cold | met |
-| Counter bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | Icarus | met |
-| Counter flow: violations, setup and hold slack with 5 % derate | 0, >= 0, >= 0 | | | 0, 0.081 ns, 0.137 ns | slow and fast | met |
-| Core layout: DRC (KLayout and Magic), LVS | clean, match | | | clean, 29 devices and 14 ports match | `signoff/core.toml` | met |
-
-The project's own rows, from the same runs:
-
-| Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
-|---|---|---|---|---|---|
-| S1 overdrives at V_R (NMOS, PMOS) | > 0 | 172 mV, 126 mV | 172 mV, 126 mV | ss_cold | met |
-| Mirror saturation margin, S1 closed and open | 100 mV | 105.9 mV | 105.9 mV | ss_cold | met |
-| Hold error of A with S1 open, operating point | within 8 mV | 0.54 mV | 0.54 mV | ff_hot | met |
-| A in zeros against A in ones, first burst | within 8 mV | -3.0 mV | -3.3 mV | ff_hot, 1 Gb/s, zero density 0.75 | met |
-| A's lowest point below its level in ones | 50 mV | 33.8 mV | 48.6 mV | ff_hot, 1 Gb/s, zero density 0.5 | met |
-| Mirror cascode margin at A's lowest point | >= 0 | 392 mV | 373 mV | fs | met |
-| Lower clamp current at rest | 0.12 uA | 0.33 uA | 0.33 uA | ss_cold | pending |
-| Lower clamp current at V_R - 250 mV | 0.12 uA | 439 uA | 439 uA | ss_cold | pending |
-| Upper clamp current at V_R + 250 mV | 0.12 uA | 0.117 uA | 0.117 uA | sf | met |
-| Mirror margin with the lower clamp carrying the reference | >= 0 | -28.6 mV | -28.6 mV | ff_hot | pending |
-| Swing of X in the decision cases | 250 mV | 153 mV | 151 mV | ff_hot, 500 Mb/s, zero density 0 | met |
-| Overload at code 63: vdda minus highest X | >= 0 | 6.6 mV | 6.2 mV | ss_cold | met |
-| Overload at code 0: lowest X, mirror margin | >= 0 | 525 mV, -28.7 mV | 525 mV, -28.6 mV | sf, ff_hot | mirror margin pending |
-| Latch trip point, delay at 1 mV | within 1 mV, 2 ns | 0.34 mV, 0.95 ns | 0.34 mV, 0.95 ns | ff_hot, ss_cold | met |
-| Driver overlap above mid-supply, S1 against DAC pulse | >= 100 mV, within 5 ps | 765 mV, 1.40 ps | 719 mV, 3.38 ps | ss_cold, sf | met |
-| DAC pair's common node at the hand-over | 100 mV | 45 mV | 74.6 mV | sf | met |
-| D and DB parked in power-down, data toggling | within 100 mV | 0.08 mV | 0.08 mV | ff_hot | met |
-| Bias nodes within 2 mV of final after release | 24 ns | 23.0 ns | 23.8 ns | fs | met |
-| Keeper level against V_R | within 20 mV | 26.3 mV | 26.3 mV | ss_cold | pending after three attempts |
-
-With the reset closed and no monitor current, the rest level V_R is 959 mV at typical (848 mV at ss_cold, 1067 mV at ff_hot), on the extracted core (`core_dc`).
-
-Two rows are met with little room on the extracted core: A's lowest point (48.6 mV against 50 mV at ff_hot) and the bias nodes' settling (23.8 ns against 24 ns at fs, where the follower's gate `vcb` is the last).
-
-## The compensation network
-
-S1 and the compensation switch form a pair on the switch node A. During ones S1 carries the mirror's current from X; during zeros and gaps the compensation switch, the mirror image of S1 driven by DB and D, carries it from Y, where a wide LVT follower holds the rest level. The follower's gate comes from a replica MOS diode at the same current density. While S1 conducts, a follower load, a copy of the mirror's output switched at its drain, draws the same 540 uA from Y, so the follower carries one current in ones and zeros and Y does not step at the edges. An 8 pF capacitor on Y takes up the edge charge of the compensation switch and the load.
-
-The hand-over is make-before-break. The data driver's outputs D and DB overlap high by 24 to 73 ps over the corners, and each switch's PMOS gate comes from a local inverter on its NMOS gate line, so both halves of the incoming switch conduct before the outgoing switch opens. One driver pair drives S1, the compensation switch and the DAC's data pair, so S1 hands the mirror's current over at the same instant as the DAC steers the laser current. While the two switches overlap, X and Y are tied through them. The model's tie terms put X's loss toward Y at 6.5 % at each one at typical, so the decision slope at 1 Gb/s and zero density 0.5 is about 43 % of the ideal integrator's (1.28 mV/uA on transistors and 1.32 mV/uA in the model, against 2.97 mV/uA for 32 ns of ones on 10.8 pF). The decision point is unaffected, but every voltage error at the strobe counts about 2.3 times more in current (design review case N2).
-
-`make compensation` runs the decision bench at typical, 1 Gb/s and zero density 0.5 on the design and on a copy with the compensation switch taken out (the patch `tests/variants/no_compensation.patch`; the follower stays, since the burst reset takes the rest level from it). Run on the schematic of commit 88b1142:
-
-| Design | Decision-point error |
-|---|---|
-| With the compensation network | -2.47 uA |
-| Without it | no decision point: X sits on the lower clamp, 387 to 405 mV below R at the strobe, in all four straddling runs from -548 uA to +6 uA, and the latch decides low in each |
-
-Without the network, A falls in every zero, the mirror draws the charge back from X at each one, and X is pulled onto the lower clamp within the burst. The target runs both designs on the core's schematic, since the variant's patch changes the schematic and not the layout; it was not run again on the drawn core.
-
-## The drawn core
-
-`layout/apc_core.tcl` draws the comparator core with Magic and the kit's own device generators, and wires every device itself. `make layout` runs it and then `layout/extract.py`, which extracts the layout flat with Magic (capacitance only) and writes the netlist that every bench simulates. Neither the GDS nor the netlist is committed. The picture is `doc/apc_core_layout.png`, drawn by `layout/plot.py` from the GDS.
-
-![Comparator core layout](doc/apc_core_layout.png)
-
-The core is 189.7 by 159.2 um (30,188 um2, signoff's figure in the sign-off run of commit c55149d). It has two rows of devices, with a channel of metal2 tracks above and below the upper row; each terminal rises on a metal3 riser to its net's track.
-
-| Part | How it is drawn |
-|---|---|
-| Mirror | M1 and M2 interdigitated finger by finger as ABBA, fifteen times, in one row of 62 fingers of 5 um by 1 um, so both centroids lie on the axis. One dummy finger at each end has its gate and strips on the neighbouring drain. Each drain strip carries its pair's cascode island right above it, and dummy islands close the cascode row. All fingers face one way. |
-| Mirror sources | Every source strip is shared by one finger of M1 and one of M2. It drops on metal2 to a 4.2 um bus under the array. A single metal3 feed at the array's centroid joins that bus to the `vssa` pin, and the other returns reach the pin on a trunk of their own. |
-| S1 and the compensation switch | Mirror images about the axis, where A's risers go down to the mirror. Each switch has its own guard ring, and each PMOS has its own n-well: S1's on X and the compensation switch's on Y. |
-| D and DB | They rise as a pair on the axis between three vssa shield risers, and run next to the upper row with a vssa shield track between them. They leave the cell at its top edge, above the switches. |
-| X | A 2 um track, with S1, the reset, sample and clamp devices on the right-hand half of the row. |
-| R | R's 2 pF MIM capacitor sits at the top right, on the latch side, beside X's and R's pins. |
-| Follower | An isolated p-well on Y inside a deep n-well, whose n-well ring is tapped to vdda. |
-| Wells and substrate | Every n-well, isolated p-well and the substrate is tapped at its own potential. |
-
-Signoff's configuration `signoff/core.toml` (kind analog) checks the layout: DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, and the extracted netlist. It also runs the locked row `core_decision_error` on the extracted core.
-
-Magic extracts one device a finger (223 of them). `layout/extract.py` merges the fingers that share all four nets, type and size into one multi-finger device, as the schematic draws them, and names each after its schematic device. It keeps all of Magic's coupling capacitors, 1.5 pF of wiring in all. Signoff checks that this netlist matches the schematic and that it holds at least half of Magic's capacitance. The merged device takes one mismatch draw scaled by its whole area, as in the schematic. One decision run at tt took 24.5 s on this netlist against 22.7 s on the schematic, both run by hand; with one device a finger, a run had taken about twice as long as on the schematic.
-
-Drawing the core changed the circuit in four places, each recorded in `doc/failures.rst`:
-
-- The switches, the lower clamp and the follower are folded into fingers of 8 to 10 um, and the upper clamp keeps its 30 um fingers, since narrower ones leak more at sf.
-- Y's capacitor is 80 by 50 um in place of 100 by 40 um, for the same 8 pF, so that D and DB can leave the cell above the axis.
-- The bias block's cascode branch runs at 1.5 times its current, 135 uA at tt. On the extracted core, `ncas` otherwise settled in 24.4 to 25.8 ns, against the 24 ns before `rst_int` falls.
-- The wire estimates on D and DB in the analog top are 20 fF each, in place of 40 fF. They now cover the wires from the data driver to the core's pins and to the DAC pair, since the core's own 34 and 41 fF are extracted.
-
-Computed from the drawn geometry by the layout script (`make layout`, commit c55149d) at typical sheet resistance (metal2 0.125 and metal3 0.047 ohm/sq), with each device's 540 uA:
-
-| Figure | Value |
-|---|---|
-| Worst source drop that M1 and M2 do not share | 0.000 mV: every source strip carries one finger of each |
-| Largest source drop from the pin, shared by M1 and M2 | 0.40 mV (0.31 mV along the bus, 0.09 mV in the feed) |
-
-From the extracted netlist of commit c55149d (the layout is unchanged since), D's and DB's coupling to the integrating nodes:
-
-| Net | D | DB |
-|---|---|---|
-| X | 1.32 fF | 0.01 fF |
-| A | 0.70 fF | 0.70 fF |
-| Y | 0.24 fF | 1.45 fF |
-
-Most of D's coupling to X is inside S1: its gate fingers lie beside S1's own X strips, which DB has no counterpart to. By the architecture's measure, 5 fF of unbalanced coupling is about 9 uA at 1 Gb/s, so 1.3 fF is about 2.4 uA; the decision rows include it.
-
-## Departures from the architecture
-
-These are the points where the design differs from the document "APC macro architecture".
-
-- The compensation path is the mirror image of S1 (a switch driven by DB on its NMOS and D on its PMOS, from Y to A), fed by a wide LVT follower whose body sits on its source in an isolated p-well. That document (section Voltage plan) leaves the path's form open; a MOS diode in series from vdda has no headroom at 1.62 V, slow and cold. The MOS diode of the technique is the follower's replica, which sets the follower's gate.
-- An upper clamp, a PMOS whose gate is one replica Vsg below vdda, holds X under vdda at code 63. It goes beyond the specification's single clamp diode.
-- The lower clamp's gate comes from a replica bias and its drain is on vdda. It still leaks more than the 0.12 uA of that document's section Voltage plan at the bottom of the working range (pending).
-- The counter parks the node (`rst_int` and `smp` high) whenever no burst runs and releases it when `burst_en` rises; the first data bit follows 8 ns after the release edge. The document released the node a fixed time after each burst, which let it float through long gaps.
-- One driver pair (D, DB) drives S1, the compensation switch and the DAC's data pair, so `apc_databuf` has no separate DAC outputs. D and DB overlap high rather than cross, and `pwr_dn` holds them in power-down.
-- The follower's current is held constant by a switched load on Y, and Y carries an 8 pF MIM capacitor (about 4000 um2). Neither is in that document.
-- The bias block parks the cascode bias `ncas` on the keeper level with its diode opened, runs its PMOS master at three unit copies, and lifts the follower gate's hold capacitor at release, so that every bias node settles before `rst_int` falls. Its active current is about 320 uA at typical, against the 250 uA budget for bias and V_R in that document's section Budgets.
-
-## The counter in power-down
-
-The counter clocks every flop on every cycle, so you must stop `clk` at its source while `pwr_dn` is high. It then draws only its leakage and keeps its code. Its `vddd` current comes from the flow's power report of the routed design, not from transistor simulation, and stands beside the rows that cover `vdda`:
-
-| Figure | Result | Conditions |
-|---|---|---|
-| Counter, clock running | 299 uA | tt, 25 C, 1.80 V, 250 MHz |
-| Counter, clock stopped | 0.94 uA | ff, 100 C, 1.95 V (the kit has no 85 C library) |
-
-Hold `pwr_dn` high for at least one clock period plus setup, so that the counter sees it (`doc/apc_ctrl.rst`).
+| Decision-point error, 500 Mb/s and 1 Gb/s, zero density 0 to 0.75 | within 15 uA | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Decision-point error with the core drawn (`signoff/core.toml`), 1 Gb/s, zero density 0.75 | within 15 uA | | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Decision-point mismatch, sigma of 30 samples, tt and ss_cold | 13.3 uA (40 uA at 3 sigma) | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Decision-point mismatch goal, sigma | 8.3 uA (25 uA at 3 sigma) | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Whole loop at typical, 64-bit bursts, from code 26 | 1 LSB from code 30 | | TODO-FIGURE | TODO-FIGURE | tt, all six cases | TODO-FIGURE |
+| Whole loop at every corner against the model's codes, 1 Gb/s, zero density 0.5, 32-bit bursts | 1 LSB | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Wake-up, release to mirror current within 2 % | 25 ns | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Decision of the first burst after release | within 15 uA | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Active supply current, 1 Gb/s, zero density 0.5 | 1500 uA | | TODO-FIGURE | TODO-FIGURE | tt | TODO-FIGURE |
+| Power-down current, 1.98 V, 85 C, data toggling | 5 uA | | TODO-FIGURE | TODO-FIGURE | ff_hot | TODO-FIGURE |
+| Model against transistors, 1 Gb/s, zero density 0.5 | within 5 uA | | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Counter bench failures, unknown outputs after reset | 0, 0 | | | TODO-FIGURE | Icarus | TODO-FIGURE |
+| Counter flow: violations, setup and hold slack with 5 % derate | 0, >= 0, >= 0 | | | TODO-FIGURE | slow and fast | TODO-FIGURE |
+| Core layout: DRC (KLayout and Magic), LVS | clean, match | | | TODO-FIGURE | `signoff/core.toml` | TODO-FIGURE |
+| S1 overdrives at V_R (NMOS, PMOS) | > 0 | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Mirror saturation margin, S1 closed and open | 100 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Hold error of A with S1 open, operating point | within 8 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| A in zeros against A in ones, first burst, 1 Gb/s | within 8 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| A's lowest point below its level in ones, 1 Gb/s | 50 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Mirror cascode margin at A's lowest point, 1 Gb/s | >= 0 | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Laser current at mid-bit of each isolated one against its settled value, first burst, zero density 0.5 and 0.75 | within 3 % | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Laser current at mid-bit of each one in runs of ones against its settled value, first burst, zero density 0 and 0.25 | within 3 % | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| `iref` ripple at mid-bit over the first burst, peak to peak | 1 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Lower clamp current at rest | 0.12 uA | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Lower clamp current at V_R - 250 mV | 0.12 uA | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Upper clamp current at V_R + 250 mV | 0.12 uA | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Mirror margin with the lower clamp carrying the reference | >= 0 | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Swing of X in the decision cases | 250 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Overload at code 63: vdda minus highest X | >= 0 | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Overload at code 0: lowest X, mirror margin | >= 0 | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Latch trip point, delay at 1 mV | within 1 mV, 2 ns | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Driver overlap above mid-supply, S1 against DAC pulse | >= 100 mV, within 5 ps | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| DAC pair's common node at the hand-over | 100 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| D and DB parked in power-down, data toggling | within 100 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Bias nodes (`iref`, `ncas`, `vcb`, `vcl`, `vcu`, `vrep`, `vload`) within 2 mV of final after release | 24 ns | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Keeper level against V_R | within 20 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
+| Active supply current, 1 Gb/s, zero density 0 and 0.75 | 1500 uA | | TODO-FIGURE | TODO-FIGURE | tt, TODO-FIGURE | TODO-FIGURE |
+| Supply current while parked between bursts, reset closed, data low | 1200 uA | | TODO-FIGURE | TODO-FIGURE | tt | TODO-FIGURE |
 
 ## Using it
 
-You need the tools of this machine's image: ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, Yosys, OpenROAD-flow-scripts in `$FLOW_HOME`, Magic and Netgen, KLayout with its Python module (for the DRC deck and the layout picture), the SKY130 kit in `$PDK_ROOT`, Python 3.11 with pytest, NumPy and matplotlib (`requirements.txt`), and `signoff`, the project's sign-off command. The datasheet is `doc/datasheet.rst`. `signoff` judges every row of the specification at every corner; only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+You need the tools of this machine's image: ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, Yosys, OpenROAD-flow-scripts in `$FLOW_HOME`, Magic and Netgen, KLayout with its Python module (for the DRC deck and the layout picture), the SKY130 kit in `$PDK_ROOT`, Python 3.11 with pytest, NumPy and matplotlib (`requirements.txt`), and `signoff`, the project's sign-off command. `signoff` judges every row of the specification at every corner; only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`. The datasheet is `doc/datasheet.rst`, and the design description for the chip team `doc/design.rst`.
 
 Run the whole loop at typical, 1 Gb/s and zero density 0.5, printing the code after each burst (the first run draws and extracts the comparator core before it simulates):
 
     make loop
+
+`make loop CORNER=ss_cold RATE=5e8 ZD=0` picks another case; a case that the benches do not have is refused with a message.
 
 Draw the comparator core and extract it (`build/layout/apc_core.gds` and `build/layout/apc_core.spice`):
 
@@ -201,9 +116,7 @@ Run the tests and the whole sign-off of both configurations, `signoff/apc.toml` 
 
     make test
 
-`make loop CORNER=ss_cold RATE=5e8 ZD=0` picks another case; a corner, rate or zero density that the benches do not have is refused with a message. One loop takes about 3 to 5 minutes. While you work on one bench, `signoff sim signoff/apc.toml BENCH --corner tt` runs it alone.
-
-Run the per-burst model on the parameters that its bench measured at one corner, for any rate from 50 Mb/s to 1 Gb/s, zero density and burst length, or for a loop from any code:
+While you work on one bench, `signoff sim signoff/apc.toml BENCH --corner tt` runs it alone. Run the per-burst model on the parameters that its bench measured at one corner, for any rate from 50 Mb/s to 1 Gb/s, zero density and burst length, or for a loop from any code:
 
     signoff sim signoff/apc.toml model --corner tt --samples 0 --out build/model_tt
     python3 -m model decision build/model_tt/spec/model/tt/parameters.json --rate 2e8 --zd 0.75
@@ -216,8 +129,5 @@ Some runs are too long for CI and are kept as targets whose results are recorded
 | `make records CORNER=tt` | The model against rate, zero density and difference current, with and without the compensation switch, and a loop of 100 bursts with the noise estimate | `doc/model.rst` |
 | `make plots` | The wake-up waveforms at tt, then the datasheet's plots from the records and the last sign-off run | `doc/datasheet.rst` |
 | `make long-gap CORNER=tt` | One decision case after the node has been parked for 125 us | `doc/long_gap.rst` |
+| `make compensation CORNER=tt` | One decision case with and without the compensation switch, on the core's schematic | `doc/design.rst` |
 | `JOBS=8 bash scripts/crossings.sh` | Each block's shortest bench at the corner crossings | `doc/crossings.rst` |
-
-The loop benches keep the trtol of 1 that XSPICE sets for its co-simulation bridges. With ngspice's default of 7 they took 1.6 times less CPU, but the loop at 1 Gb/s and zero density 0.75 then settled at codes 31 and 32, 2 LSB from balance (sign-off run of commit 9c1e67d), so that saving was not kept. The decision bench has no XSPICE device and runs at the default: at tt, 1 Gb/s, zero densities 0.5 and 0.75 its figure reads -3.74 and -3.21 uA, against -4.10 and -3.70 uA with trtol at 1 (sign-off run of commit 86d5687, and two runs outside CI on the same schematic).
-
-The benches are plain ngspice decks under `benches/`, sharing the laser and photodiode model, the switched reference source and the drivers in `benches/lib/`. The counter runs in the loop benches through XSPICE `d_cosim` and Icarus. Measurement code is the Python package `apc/`, the model is `model/`, and their tests are in `tests/`.
