@@ -81,7 +81,7 @@ XMKP6 vssa vssa keepp6 vkeep sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2.5 ad=0.1218 
 * no other bias. The diode is fed from the upper clamp's replica: copies of
 * p0 carried 13 % (tt) to 27 % (ff_hot) more, since p0's master sits at far
 * less source-drain voltage. In power-down the diode's foot opens and the line
-* is parked on the keeper level, within about 0.1 V of its own.
+* is parked on the keeper level, 0.13 to 0.25 V under its own.
 XMPV vload vcu vdda vdda sky130_fd_pr__pfet_01v8 W=6.8 L=0.35 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ copy of the upper clamp's replica diode, 36 uA
 XMVD vload vload vfoot vssa sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the load
 XMVS vfoot pdb vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/15 of the load's switch, so the diode sees the load's source drop; opens in power-down

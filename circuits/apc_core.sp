@@ -33,7 +33,11 @@ XMCF vdda vcb y y sky130_fd_pr__nfet_01v8_lvt W=240 L=0.35 nf=24 ad=34.8 as=37.7
 * the sink takes Y's current as that PMOS lets go, and drops it once the
 * compensation NMOS has closed again. In zeros and gaps the sink draws
 * nothing. Its gate line is its own, a diode in the bias block, so the sink's
-* switching never reaches iref, ncas or the DAC.
+* switching never reaches iref, ncas or the DAC. At each one the sink's source
+* falls from 0.5 to 0.8 V onto vssa and pulls the line 50 to 80 mV down
+* through its gate, so the sink carries 0.82 to 0.85 of the mirror's current
+* at mid-bit of an isolated one; a dummy that gave the charge back cost more
+* supply current than active_current leaves.
 XMLU y vload load vssa sky130_fd_pr__nfet_01v8 W=15 L=0.35 nf=15 ad=2.175 as=2.32 pd=19.35 ps=20.64 $ 15 copies of the bias block's 1 um diode finger: narrow, so it takes little channel charge from its line; L=0.35, the shortest that keeps the drawn gate contacts on one side
 XMLY load comp_gate_p vssa vssa sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source switch: about 0.1 V at ss_cold, copied under the bias block's diode; small, so the compensation PMOS's gate stays fast
 XCL vload vssa sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF: holds the line between the sink's edges; 0.24 pF settled 26 ns after release at fs

@@ -30,8 +30,9 @@ Results
 -------
 
 The run used the circuits, benches and layout script of commit
-TODO-FIGURE(final commit), whose sign-off run the README quotes. Every figure
-below is from the extracted core and the schematics of the other blocks. A verdict is the row's own limit at the crossing. The decision bench's
+TODO-FIGURE(final commit), whose sign-off run the README quotes.
+Every figure below is from the extracted core and the schematics of the other
+blocks. A verdict is the row's own limit at the crossing. The decision bench's
 one case (1 Gb/s, zero density 0.75) has isolated ones only, so its laser
 figure is read against the limit of ``decision_laser_isolated``.
 
@@ -40,11 +41,11 @@ Block           Bench         Crossing             Row or figure                
 =============== ============= ==================== ==================================== ================================= ==========================
 Bias            startup       ss_cold_high_supply  startup_settle                       25.12 ns                          missed
 Bias            startup       ss_cold_high_supply  startup_keeper_offset                13.08 mV                          met
-Bias            startup       ff_hot_low_supply    startup_settle                       23.77 ns                          met
+Bias            startup       ff_hot_low_supply    startup_settle                       23.78 ns                          met
 Bias            startup       ff_hot_low_supply    startup_keeper_offset                -9.375 mV                         met
 Bias            startup       ss_cold_passives_low startup_settle                       21.66 ns                          met
 Bias            startup       ss_cold_passives_low startup_keeper_offset                26.16 mV                          missed
-Bias            startup       ff_hot_passives_high startup_settle                       22.8 ns                           met
+Bias            startup       ff_hot_passives_high startup_settle                       22.72 ns                          met
 Bias            startup       ff_hot_passives_high startup_keeper_offset                -14.77 mV                         met
 Comparator core core_dc       ss_cold_high_supply  core_overdrive_n                     208.1 mV                          met
 Comparator core core_dc       ss_cold_high_supply  core_overdrive_p                     416.1 mV                          met
@@ -82,34 +83,34 @@ Comparator core core_dc       ff_hot_passives_high core_hold_error              
 Comparator core core_dc       ff_hot_passives_high core_clamp_rest                      0.002145 uA                       met
 Comparator core core_dc       ff_hot_passives_high core_clamp_low                       2.573 uA                          missed
 Comparator core core_dc       ff_hot_passives_high core_upper_clamp_high                0.02562 uA                        met
-Comparator core decision      ss_cold_high_supply  decision_error                       -5.149 uA                         met
-Comparator core decision      ss_cold_high_supply  decision_x_swing                     17.24 mV                          met
-Comparator core decision      ss_cold_high_supply  decision_hold_transient              1.796 mV                          met
-Comparator core decision      ss_cold_high_supply  decision_dip                         26.58 mV                          met
-Comparator core decision      ss_cold_high_supply  decision_cascode_margin              639 mV                            met
-Comparator core decision      ss_cold_high_supply  decision_laser_dev                   0.7117 %                          met
-Comparator core decision      ss_cold_high_supply  decision_iref_ripple                 0.0228 mV                         met (below the unit check)
-Comparator core decision      ff_hot_low_supply    decision_error                       -2.115 uA                         met
-Comparator core decision      ff_hot_low_supply    decision_x_swing                     14.59 mV                          met
-Comparator core decision      ff_hot_low_supply    decision_hold_transient              -0.2205 mV                        met
-Comparator core decision      ff_hot_low_supply    decision_dip                         20.11 mV                          met
-Comparator core decision      ff_hot_low_supply    decision_cascode_margin              274.2 mV                          met
-Comparator core decision      ff_hot_low_supply    decision_laser_dev                   0.4219 %                          met
-Comparator core decision      ff_hot_low_supply    decision_iref_ripple                 0.0341 mV                         met
-Comparator core decision      ss_cold_passives_low decision_error                       -3.59 uA                          met
-Comparator core decision      ss_cold_passives_low decision_x_swing                     16.46 mV                          met
-Comparator core decision      ss_cold_passives_low decision_hold_transient              1.891 mV                          met
-Comparator core decision      ss_cold_passives_low decision_dip                         6.422 mV                          met
+Comparator core decision      ss_cold_high_supply  decision_error                       -5.249 uA                         met
+Comparator core decision      ss_cold_high_supply  decision_x_swing                     17.14 mV                          met
+Comparator core decision      ss_cold_high_supply  decision_hold_transient              1.765 mV                          met
+Comparator core decision      ss_cold_high_supply  decision_dip                         26.02 mV                          met
+Comparator core decision      ss_cold_high_supply  decision_cascode_margin              639.5 mV                          met
+Comparator core decision      ss_cold_high_supply  decision_laser_dev                   0.843 %                           met
+Comparator core decision      ss_cold_high_supply  decision_iref_ripple                 0.0225 mV                         met
+Comparator core decision      ff_hot_low_supply    decision_error                       -2.195 uA                         met
+Comparator core decision      ff_hot_low_supply    decision_x_swing                     14.52 mV                          met
+Comparator core decision      ff_hot_low_supply    decision_hold_transient              -0.2042 mV                        met
+Comparator core decision      ff_hot_low_supply    decision_dip                         19.61 mV                          met
+Comparator core decision      ff_hot_low_supply    decision_cascode_margin              274.8 mV                          met
+Comparator core decision      ff_hot_low_supply    decision_laser_dev                   0.4463 %                          met
+Comparator core decision      ff_hot_low_supply    decision_iref_ripple                 0.0342 mV                         met
+Comparator core decision      ss_cold_passives_low decision_error                       -3.661 uA                         met
+Comparator core decision      ss_cold_passives_low decision_x_swing                     16.18 mV                          met
+Comparator core decision      ss_cold_passives_low decision_hold_transient              1.975 mV                          met
+Comparator core decision      ss_cold_passives_low decision_dip                         6.256 mV                          met
 Comparator core decision      ss_cold_passives_low decision_cascode_margin              406.1 mV                          met
-Comparator core decision      ss_cold_passives_low decision_laser_dev                   0.4724 %                          met
-Comparator core decision      ss_cold_passives_low decision_iref_ripple                 0.0526 mV                         met
+Comparator core decision      ss_cold_passives_low decision_laser_dev                   0.4666 %                          met
+Comparator core decision      ss_cold_passives_low decision_iref_ripple                 0.0551 mV                         met
 Comparator core decision      ff_hot_passives_high decision_error                       -1.885 uA                         met
-Comparator core decision      ff_hot_passives_high decision_x_swing                     17.29 mV                          met
-Comparator core decision      ff_hot_passives_high decision_hold_transient              -1.074 mV                         met
-Comparator core decision      ff_hot_passives_high decision_dip                         43.22 mV                          met
-Comparator core decision      ff_hot_passives_high decision_cascode_margin              455.6 mV                          met
-Comparator core decision      ff_hot_passives_high decision_laser_dev                   -0.1754 %                         met
-Comparator core decision      ff_hot_passives_high decision_iref_ripple                 0.0395 mV                         met
+Comparator core decision      ff_hot_passives_high decision_x_swing                     17.32 mV                          met
+Comparator core decision      ff_hot_passives_high decision_hold_transient              -1.048 mV                         met
+Comparator core decision      ff_hot_passives_high decision_dip                         42.81 mV                          met
+Comparator core decision      ff_hot_passives_high decision_cascode_margin              456 mV                            met
+Comparator core decision      ff_hot_passives_high decision_laser_dev                   -0.2113 %                         met
+Comparator core decision      ff_hot_passives_high decision_iref_ripple                 0.0401 mV                         met
 Latch           latch_trip    ss_cold_high_supply  latch_trip_point                     0.2455 mV                         met
 Latch           latch_trip    ss_cold_high_supply  latch_delay                          0.5545 ns                         met
 Latch           latch_trip    ff_hot_low_supply    latch_trip_point                     0.4922 mV                         met
@@ -118,14 +119,14 @@ Latch           latch_trip    ss_cold_passives_low latch_trip_point             
 Latch           latch_trip    ss_cold_passives_low latch_delay                          0.9494 ns                         met
 Latch           latch_trip    ff_hot_passives_high latch_trip_point                     0.2453 mV                         met
 Latch           latch_trip    ff_hot_passives_high latch_delay                          0.4399 ns                         met
-Data driver     databuf_edges ss_cold_high_supply  databuf_crossing                     865.8 mV                          met
-Data driver     databuf_edges ss_cold_high_supply  databuf_pulse                        1.451 ps                          met
-Data driver     databuf_edges ff_hot_low_supply    databuf_crossing                     710.9 mV                          met
-Data driver     databuf_edges ff_hot_low_supply    databuf_pulse                        3.051 ps                          met
-Data driver     databuf_edges ss_cold_passives_low databuf_crossing                     735.6 mV                          met
-Data driver     databuf_edges ss_cold_passives_low databuf_pulse                        4.23 ps                           met
-Data driver     databuf_edges ff_hot_passives_high databuf_crossing                     836.4 mV                          met
-Data driver     databuf_edges ff_hot_passives_high databuf_pulse                        1.736 ps                          met
+Data driver     databuf_edges ss_cold_high_supply  databuf_crossing                     866 mV                            met
+Data driver     databuf_edges ss_cold_high_supply  databuf_pulse                        1.31 ps                           met
+Data driver     databuf_edges ff_hot_low_supply    databuf_crossing                     711.1 mV                          met
+Data driver     databuf_edges ff_hot_low_supply    databuf_pulse                        2.774 ps                          met
+Data driver     databuf_edges ss_cold_passives_low databuf_crossing                     735.9 mV                          met
+Data driver     databuf_edges ss_cold_passives_low databuf_pulse                        3.792 ps                          met
+Data driver     databuf_edges ff_hot_passives_high databuf_crossing                     835.9 mV                          met
+Data driver     databuf_edges ff_hot_passives_high databuf_pulse                        1.571 ps                          met
 DAC             dac_static    ss_cold_high_supply  code 30 against the mirror, DNL, INL -0.117 %, 0.0483 LSB, 0.0324 LSB  no row; works
 DAC             dac_static    ff_hot_low_supply    code 30 against the mirror, DNL, INL 0.0491 %, -0.0384 LSB, 0.0293 LSB no row; works
 DAC             dac_static    ss_cold_passives_low code 30 against the mirror, DNL, INL -0.18 %, 0.0486 LSB, 0.0355 LSB   no row; works
@@ -154,6 +155,6 @@ are on the pending list under ``corner_crossings``:
 The lower clamp's rows, the mirror margin under the clamp and the keeper level
 miss here as they do at the locked corners, where they are pending already.
 The latch, the DAC, the data driver and the decision point work at every
-crossing: the decision-point error stays within -5.1 to -1.9 uA, A's hold
-and dip rows hold, the laser current at mid-bit stays within 0.8 % of its
+crossing: the decision-point error stays within -5.2 to -1.9 uA, A's hold
+and dip rows hold, the laser current at mid-bit stays within 0.9 % of its
 settled value and ``iref``'s ripple at mid-bit under 0.06 mV.

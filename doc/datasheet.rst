@@ -367,56 +367,44 @@ What is not met
 ---------------
 
 The items below stand on the pending list, ``signoff/pending``. Figures are
-from the sign-off run of commit TODO-FIGURE, with the comparator core
-simulated from its extracted layout, unless another run is named.
+from the sign-off run of commit TODO-FIGURE(final commit), with the comparator
+core simulated from its extracted layout, unless another run is named.
 
-- The active supply current is
-  TODO-FIGURE(active supply current at tt; item stands only if still pending)
-  at tt against the specification's 1500 uA. Three earlier follower loads
-  are recorded as attempts; the two that saved current disturbed the
-  mirror's bias lines, moving the decision point or the loop, and were taken
-  back. The present load, switched off in zeros from a gate line of its own,
-  is the fourth.
-- The lower clamp leaks
-  TODO-FIGURE(lower clamp current at rest, worst corner) into X at rest and
-  TODO-FIGURE(lower clamp current at V_R - 250 mV, worst corner) at
-  V_R - 250 mV, against 0.12 uA. With no monitor current the clamp carries
-  the reference, and the mirror then runs out of saturation by
-  TODO-FIGURE(mirror margin with the lower clamp carrying the reference, worst corner),
-  as it does at code 0 under overload. These follow from one cause, the
-  clamp's level against the mirror's margin over the corners, and three
+- The lower clamp leaks 0.33 uA into X at rest and 440 uA at V_R - 250 mV,
+  both at ss_cold, against 0.12 uA. With no monitor current the clamp carries
+  the reference, and the mirror then runs 19.8 mV out of saturation at
+  ff_hot, as it does at code 0 under overload. These follow from one cause,
+  the clamp's level against the mirror's margin over the corners, and three
   attempts are recorded.
-- In power-down the keeper's level sits
-  TODO-FIGURE(keeper level against V_R, worst corner) from V_R, against the
-  project's 20 mV, after three recorded attempts.
-- Run once at the crossings of the specification's ranges, on the schematic
-  of commit 2581063, the biases took 24.8 ns to settle at ff, 85 C and
-  1.62 V (limit 24 ns), and the upper clamp passed 0.43 uA there (limit
-  0.12 uA). Neither is mended yet, and the crossings have not been run again
-  on the drawn core.
-- At release ``ncas`` falls to about
-  TODO-FIGURE(lowest ncas after release) before the bias block's master
-  conducts, and Y, X and R dip by
-  TODO-FIGURE(dip of Y, X and R after release, range over the corners). The
-  first burst after wake-up then decides
-  TODO-FIGURE(first-burst decision-point error, worst corner) from the
-  reference, within its row but
-  TODO-FIGURE(first-burst error less the same corner's steady-state error)
-  from the same corner's steady-state decision (Design review, section
-  Changed plan, case N1).
-- While D and DB overlap, X is tied to Y, which cuts the decision slope to
-  about
-  TODO-FIGURE(decision slope as a fraction of the ideal integrator's, tt, 1 Gb/s, zero density 0.5)
-  of the ideal integrator's. Every voltage error at the strobe therefore
-  counts about
-  TODO-FIGURE(factor on voltage errors at the strobe, inverse of that fraction)
-  times more in current (Design review, section Changed plan, case N2).
-- The switch node A rises about
-  TODO-FIGURE(A's upward spike at each edge, height and width, sf) at each
-  edge at sf, which no row reads, and dips up to
-  TODO-FIGURE(A's lowest point below its level in the ones, worst corner)
-  below its level in the ones, against the project's 50 mV. Its cause is not
-  found yet (Design review, section Changed plan, case N5).
+- In power-down the keeper's level sits 26.2 mV from V_R at ss_cold, against
+  the project's 20 mV, after three recorded attempts.
+- Run at the crossings of the specification's ranges on this design (document
+  Corner crossings), the biases take 25.1 ns to settle at ss, 1.98 V and
+  -40 C (limit 24 ns), with the follower load's line ``vload`` last, and the
+  upper clamp passes 0.43 uA at ff, 85 C and 1.62 V (limit 0.12 uA).
+- At each one the follower load's source falls onto vssa and pulls its gate
+  line down, so at mid-bit of an isolated one the load carries 0.82 to 0.85
+  of the mirror's current and Y rises 14 to 20 mV (Design review, section
+  Drawn core, case R1). The decision rows hold.
+- The follower's load passes from the compensation switch to the sink as the
+  compensation PMOS lets go, after S1 has begun to take A's current, not
+  before: strict make-before-break cost about 100 uA of active current.
+- At release ``ncas`` falls to 0.55 to 0.61 V before the bias block's master
+  conducts, and X dips 5 to 68 mV below its final level. The first burst
+  after wake-up then decides -8.86 uA from the reference at sf, within its
+  row but 3.8 uA from the same corner's steady-state decision (Design review,
+  section Changed plan, case N1).
+- While D and DB overlap, X is tied to Y, which cuts the decision slope at
+  tt, 1 Gb/s, zero density 0.5 to 1.27 mV/uA, 43 % of the ideal
+  integrator's 2.97 mV/uA. Every voltage error at the strobe therefore counts
+  about 2.3 times more in current (Design review, section Changed plan, case
+  N2).
+- The switch node A dips up to 45.3 mV below its level in the ones at ff_hot,
+  against the project's 50 mV, as S1's NMOS lets go of A a gate delay before
+  its PMOS does; it rose about 40 mV for 100 ps at each edge at sf in an
+  earlier run (Design review, section Changed plan, case N5), which no row
+  reads and which was not measured again. A's dip and the biases' settling
+  (23.7 ns against 24 at sf) stand under the 20 % margin asked for.
 - At ss_cold the lower clamp's rest current and the latch's kickback move
   X - R between the strobes of the trip search, so the decision figures there
   carry about 0.5 uA from the search (sign-off run of commit 26e456a), and
@@ -464,7 +452,7 @@ release:
 .. image:: plot_wakeup.png
 
 The comparator core as drawn by ``layout/apc_core.tcl``,
-TODO-FIGURE(core width by height, um), drawn from its GDS by
+201.6 by 159.9 um, drawn from its GDS by
 ``layout/plot.py``:
 
 .. image:: apc_core_layout.png

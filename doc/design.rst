@@ -27,7 +27,8 @@ The hand-over
 ~~~~~~~~~~~~~
 
 The hand-over is make-before-break. The data driver's outputs D and DB overlap
-high, by TODO-FIGURE(overlap of D and DB, range over the corners), and each
+high, crossing at 736 to 836 mV over the corners (own row
+``databuf_crossing``), and each
 switch's PMOS gate comes from a local inverter on its NMOS gate line, so both
 halves of the incoming switch conduct before the outgoing switch opens. One
 driver pair drives S1, the compensation switch and the DAC's data pair, so S1
@@ -167,12 +168,14 @@ load's line copies that replica. Currents are the design values at tt.
      - Parks Y through the core's keeper, and X and R through the closed
        reset and sample switches; ``ncas`` and ``vload`` are parked on it
 
-The bias block draws TODO-FIGURE(bias block's active current at tt) at tt,
+The bias block draws 367 uA at tt (a current meter on its supply in the
+``supply`` bench, extracted core, run outside CI on this design),
 against the 250 uA budget for bias and V_R in the architecture's section
 Budgets.
 
 The cascode branch runs at 94 uA at tt (XMPC W=96 in 12 fingers, its diode
-XMNC W=3.8 in 4 fingers, at the same density as before). That is enough for
+XMNC W=4.75 in 5 fingers, a little under its old density, which leaves the
+mirror's closed margin at 100.6 mV at ss_cold). That is enough for
 ``ncas`` to recover from the cascodes' kick when ``iref`` rises within 24 ns
 of release at every corner; 78 uA took 24.4 ns on the drawn core. The branch
 ran at 135 uA before the follower load moved to its own line.
@@ -183,7 +186,7 @@ switch, so the diode sees the load's source drop. Its 36 uA comes from XMPV, a
 copy of the upper clamp's replica diode. Copies of ``p0`` carried 13 % (tt) to
 27 % (ff_hot) more, since ``p0``'s master sits at far less source-drain
 voltage. In power-down the foot opens and XMPDV parks the line on the keeper
-level, within about 0.1 V of its working level. ``vload`` is one of the bias
+level, 0.13 to 0.25 V under its working level. ``vload`` is one of the bias
 nodes that must settle within 2 mV before ``rst_int`` falls.
 
 The drawn core
@@ -196,8 +199,8 @@ and then ``layout/extract.py``, which extracts the layout flat with Magic
 the GDS nor the netlist is committed. ``layout/plot.py`` draws the picture in
 the bedrail-apc datasheet, section Plots, from the GDS.
 
-The core is TODO-FIGURE(core width by height, um), or
-TODO-FIGURE(core area, um2) by signoff's figure. It has two rows of devices:
+The core is 201.6 by 159.9 um, or 32,233 um2 by signoff's figure (``make
+layout`` and ``signoff/core.toml`` of this design). It has two rows of devices:
 the switch row, with a channel of metal2 tracks above and below it, and the
 mirror array under it. Each terminal rises on a metal3 riser to its net's
 track.
@@ -257,12 +260,11 @@ DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and
 netgen, and the extracted netlist. It also runs the locked row
 ``core_decision_error`` on the extracted core.
 
-Magic extracts one device a finger,
-TODO-FIGURE(number of devices that Magic extracts) of them.
+Magic extracts one device a finger, 207 of them.
 ``layout/extract.py`` merges the fingers that share all four nets, type and
 size into one multi-finger device, as the schematic draws them, and names each
 after its schematic device. It keeps all of Magic's coupling capacitors,
-TODO-FIGURE(total wiring capacitance that Magic extracts) in all. Signoff
+1446 fF in all. Signoff
 checks that this netlist matches the schematic and that it holds at least half
 of Magic's capacitance. The merged device takes one mismatch draw scaled by
 its whole area, as in the schematic. Why the fingers are merged, and what it
@@ -283,7 +285,7 @@ failures, section Drawn core:
 - The wire estimates on D and DB in the analog top are 20 fF each, in place
   of 40 fF. They cover the wires from the data driver to the core's pins and
   to the DAC pair, since the core's own wiring on D and DB is extracted:
-  TODO-FIGURE(extracted wiring capacitance of D and of DB inside the core).
+  34.6 fF on D and 35.8 fF on DB inside the core.
 
 The layout script computes the mirror's source drop from the drawn geometry
 at typical sheet resistance (metal2 0.125 and metal3 0.047 ohm/sq), with each
@@ -299,21 +301,21 @@ Largest source drop from the pin, shared by M1, M2  0.40 mV (0.31 mV along the b
                                                     0.09 mV in the feed)
 =================================================== ======================================
 
-D's and DB's coupling to the integrating nodes, from the extracted netlist:
+D's and DB's coupling to the integrating nodes, from the extracted netlist of
+``make layout`` on this design:
 
 ===== ================================= =================================
 Net   D                                 DB
 ===== ================================= =================================
-X     TODO-FIGURE(D to X coupling)      TODO-FIGURE(DB to X coupling)
-A     TODO-FIGURE(D to A coupling)      TODO-FIGURE(DB to A coupling)
-Y     TODO-FIGURE(D to Y coupling)      TODO-FIGURE(DB to Y coupling)
+X     1.32 fF                           0.01 fF
+A     0.70 fF                           0.70 fF
+Y     0.24 fF                           1.45 fF
 ===== ================================= =================================
 
 Most of D's coupling to X is inside S1: its gate fingers lie beside S1's own
 X strips, which DB has no counterpart to. By the architecture's measure, 5 fF
 of unbalanced coupling is about 9 uA at 1 Gb/s, so D's excess over DB on X
-is worth about
-TODO-FIGURE(decision error from D's unbalanced coupling to X); the decision
+is worth about 2.4 uA; the decision
 rows include it.
 
 Departures from the architecture

@@ -419,3 +419,151 @@ Changed plan
        moved ``core_dc`` by 6 mV or less (reviewer's run).
      - ``decision`` prints ``decision_iref_ua``
      - 507 to 562 uA over the corners
+
+Drawn core
+----------
+
+The drawn core was reviewed from a clean-clone CI run of commit b666e86, with
+the core's inner nodes saved at ff_hot and ss_cold, a current meter on each
+block's supply, the README's commands tried on a fresh clone, and one fresh
+reviewer (cases D1 to D6). The fix changed the plan, and one more fresh
+reviewer, who had the specification and the changed plan, hunted failing
+cases in it (cases R1 onwards). Results are from the sign-off run of commit
+TODO-FIGURE(final commit) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - D1
+     - The follower load's hand-over broke before it made at every rising D:
+       its node fell to 0.13 V at ss_cold, ``iref`` dipped 5.2 mV and the
+       laser current swung from 588 to 490 uA around its settled 506 uA. An
+       isolated one's laser current was about 3 % short at mid-bit.
+     - Serious for the laser's output
+     - The load is a sink of its own, 15 fingers of 1 um on a gate line
+       ``vload`` from a diode in the bias block, with 0.13 pF in the core.
+       Its switch sits at its source and shares the compensation PMOS's gate,
+       so its node never collapses and nothing of its switching reaches
+       ``iref``, ``ncas`` or the DAC. XMLY's comment is gone with the old
+       load. Strict make-before-break of the follower's load was tried and
+       not kept (``review_load_handover``).
+     - Own rows ``decision_laser_isolated``, ``decision_laser_run`` and
+       ``decision_iref_ripple`` at every corner, both rates, every zero
+       density
+     - TODO-FIGURE(D1 result)
+   * - D2
+     - Active current 1788 uA at tt against 1500 uA.
+     - Blocks active_current
+     - The load draws nothing in zeros and gaps; the ``ncas`` branch runs at
+       94 uA in place of 135 uA. A start-up boost for ``ncas`` was tried
+       and dropped, since ``p0`` arrives only with ``iref``. The other bias
+       cuts and gate-driver changes tried are in the document Design
+       failures, section Bias branches cut for the active current.
+     - ``supply`` at tt, with own rows at zero densities 0 and 0.75 and the
+       parked current
+     - TODO-FIGURE(D2 result)
+   * - D3
+     - ``make loop`` stopped on a fresh clone: the loop target did not build
+       the drawn core.
+     - Main job broken on a fresh clone
+     - Every simulating target builds the layout first; a CI test checks it
+       (``tests/test_make_loop.py``).
+     - ``make loop`` on a fresh clone
+     - TODO-FIGURE(D3 result)
+   * - D4
+     - The corner crossings were a record of an old schematic, with bias
+       settling and the upper clamp missing at ff, 85 C, 1.62 V.
+     - Corners not closed
+     - Rerun on this design with the extracted core (document Corner
+       crossings).
+     - ``scripts/crossings.sh``
+     - Settling mended at ff, 85 C, 1.62 V (23.8 ns); it now misses at ss,
+       1.98 V, -40 C (25.1 ns, ``vload`` last); the upper clamp still passes
+       0.43 uA at ff, 85 C, 1.62 V. Both listed under ``corner_crossings``
+   * - D5
+     - CI took 116 CPU-minutes before the model's bench was added.
+     - Risks landing on a 2-core machine
+     - No case, corner or sample dropped.
+     - Wall and CPU time of ``.ci/run``
+     - TODO-FIGURE(D5 result)
+   * - D6
+     - Thin margins: A's dip, bias settling, the first burst after wake-up.
+     - Thin margins
+     - The first burst after wake-up moved well inside its limit. A's dip and
+       the settling stay under the 20 % asked for: the dip is S1's own
+       injection staggered by its PMOS driver's delay, and the settling is
+       set by ``iref``'s overshoot at release, which the follower load's line
+       follows (``review_margins``).
+     - ``decision``, ``startup``, ``wakeup`` at every corner
+     - TODO-FIGURE(D6 result)
+   * - R1
+     - The follower load does not carry the mirror's current in short ones:
+       at each one its source falls from 0.5 to 0.8 V onto vssa and pulls
+       ``vload`` 49 to 79 mV down through the gate, so at mid-bit of an
+       isolated one the load carries 0.82 to 0.85 of the mirror's current and
+       Y rises 14 to 20 mV at each first one (reviewer's runs on the extracted
+       core, ss_cold and ff_hot, 1 Gb/s, zero density 0.75).
+     - Marginal; no row reads the follower's current
+     - Not fixed: each way of giving the charge back cost supply current or
+       a data-driver row (document Design failures, section Charge of the
+       load's gate on its own line).
+     - ``decision`` at every corner; the decision rows read its effect
+     - Open, on the pending list as ``review_follower_current``
+   * - R2
+     - The load's diode is one finger of 1 by 0.35 um, so the load's ratio to
+       the mirror has a mismatch sigma of 6.9 % (12 samples at tt, schematic,
+       reviewer's run). A current of 8 uA into ``vload``, about 3 sigma,
+       moved the decision point by 2.1 uA at ss_cold.
+     - Marginal
+     - Kept: a larger diode at the same density costs supply current.
+     - ``decision_mismatch`` (30 samples at tt and ss_cold), which draws the
+       load's mismatch with every other device's
+     - TODO-FIGURE(R2 result)
+   * - R3
+     - ``startup_settle`` at sf read 25.1 ns with the ``ncas`` diode at the old
+       density, and the circuit comment on the parked ``vload`` level was
+       wrong (parked 0.13 to 0.25 V under its level, not within 0.1 V).
+     - Fails an own row
+     - The ``ncas`` diode keeps the width that leaves the mirror's margin at
+       100.6 mV; the comment is corrected.
+     - ``startup`` at every corner
+     - TODO-FIGURE(R3 result)
+   * - R4
+     - Active current: 1427 uA with the load's switch on ``comp_gate_p``,
+       1530 uA with it on D.
+     - Marginal; fails on the D variant
+     - The switch stays on ``comp_gate_p``.
+     - ``supply`` at tt
+     - TODO-FIGURE(R4 result)
+   * - R5
+     - The load's 540 uA, switched at every edge, returned along the shared
+       ``vssa`` track for about 71 um, about 4 mV steps under the capacitors'
+       bottom plates and the switches' bodies (hand estimate; the extraction
+       is capacitance only), through one via.
+     - Marginal, not simulated
+     - The load's switch returns on a track of its own to the ``vssa`` pin,
+       through two risers.
+     - ``make layout``; DRC and LVS in ``signoff/core.toml``
+     - Drawn; no resistive extraction is run, so no figure shows the steps
+   * - R6
+     - A short power-down (100 ns) entered from the active state, then a
+       burst: the first decision read -10.72 uA at sf, against -9.76 uA from
+       a settled power-down.
+     - No finding
+     - None.
+     - ``wakeup`` at every corner; the reviewer's run of the short power-down
+     - TODO-FIGURE(R6 result)
+
+The reviewer also ran, with no fault found: the sink's kicks against
+``iref`` (0.08 to 0.16 mV peak to peak over a burst), the laser current
+(within 0.74 % of its settled value), a 1 us gap at ff_hot, power-down
+leakage at ff_hot and the layout's wiring of the new devices. Not run by the
+reviewer: the mismatch rows, the loops, ``overload``, ``core_dc``, ``model``
+and ``powerdown`` on the reviewed design; those run in the sign-off run.

@@ -80,14 +80,22 @@ Follower load fed from the PMOS master
    0.7 to 0.85 V, and the load is drawn at L = 0.35: within -7 to +5 % over
    the corners.
 
-Channel charge of the load on its own line
-   At each one the load's channel forms out of its gate line and gives the
-   charge back at the zero: 12 mV on 1 pF at ss_cold, for a load of 30 um by
-   0.35 um. A dummy on the switch's gate that returns the charge cut it to
-   3 mV, but it added 29 fF to ``comp_gate_p`` (26 uA at 1 Gb/s) and slowed
-   the compensation PMOS: A's dip read 49.2 mV at ff_hot on the extracted
-   core. The load is now 15 fingers of 1 um, which takes half the charge, on
-   0.13 pF and no dummy; the line's own diode brings it back within the one.
+Charge of the load's gate on its own line
+   At each one the load's channel forms out of its gate line, and its source,
+   which floats up to 0.5 to 0.8 V in the zeros, falls onto vssa and pulls
+   the line down through the gate: 49 to 79 mV on 0.13 pF, so that at mid-bit
+   of an isolated one the load carries only 0.82 to 0.85 of the mirror's
+   current and Y rises 14 to 20 mV (found by the review of the changed plan,
+   extracted core). Four ways to give the charge back were tried. A dummy on
+   the switch's gate for the earlier 30 um load cost 26 uA at 1 Gb/s and
+   deepened A's dip to 49.2 mV at ff_hot. A MIM capacitor from the line to
+   that gate, at the kit's smallest 2 by 2 um, gave back twice the charge
+   (1.13 of the mirror at ss_cold, schematic). A MOS dummy of 1 by 2 um on
+   that gate brought the load to 0.93 to 1.00 of the mirror (schematic), but
+   slowed the compensation PMOS so that ``databuf_pulse`` read 9.1 ps at
+   ss_cold against 5, and the active current 1478 uA. The same dummy on an
+   inverter of its own read 1524 uA (extracted core). None was kept; the
+   load's shortfall is on the pending list.
 
 Hand-over timed by a latch on D and DB
    A latch set in the zeros and reset in the ones told the rising overlap from

@@ -389,7 +389,7 @@ place MKN $nlvt {w 0.42 l 20 nf 1} 0
 # fingers need L = 0.35: at 0.15 and 0.25 the generator puts every other gate
 # contact above the fingers, where the guard ring's strap shorts it to vssa.
 place MLU $nfet {w 1 l 0.35 nf 15} 4.6
-place MLY $nfet {w 5 l 0.15 nf 1} 3.4
+place MLY $nfet {w 5 l 0.15 nf 1} 4.6
 place MGCN $nfet {w 6 l 0.15 nf 1} 3.4
 place MGCP $pfet {w 12 l 0.15 nf 1} 3.4
 place MCP $plvt {w 10 l 0.35 nf 4} 4.2
@@ -440,7 +440,7 @@ set pintop [expr {$channeltop + 56.0}]
 
 ### Channel below the switch row
 set ytrack [expr {$rowbottom - 2.0}]
-foreach {net w} {load 1.0 a 2.0} {
+foreach {net w} {load 1.0 vssa_low 1.0 a 2.0} {
     track $net [expr {$ytrack - $w / 2.0}] $w
     set ytrack [expr {$ytrack - $w - 0.6}]
 }
@@ -453,7 +453,7 @@ via1 [expr {$tx1 + 0.6}] $ty2
 stub vdda [expr {$tx1 + 0.6}] $ty2
 wire MKN {{E y s0} {O vkeep s1} {G vdda c} {R vssa r1}}
 wire MLU {{E y l1} {E y l2} {O load r1} {O load r2} {G vload r3} {R vssa c}}
-wire MLY {{E load r1} {O vssa r2} {G comp_gate_p r3} {R vssa c}}
+wire MLY {{E load l1} {O vssa_low r1} {O vssa_low r2} {G comp_gate_p r3} {R vssa c}}
 wire MGCN {{E comp_gate_p r1} {O vssa r2} {G db r3} {R vssa c}}
 wire MGCP {{E comp_gate_p r1} {O vdda r2} {G db r3} {R vdda c}}
 wire MCP {{E y s4} {O a s1} {O a s3} {G comp_gate_p l1} {R y s2}}
@@ -672,6 +672,16 @@ rect m3 [expr {$pinx-1.5}] [expr {$trunky-1.5}] [expr {$pinx+1.5}] [expr {$vssay
 riser vssa $pinx $trunky $vssay
 reach vssa [expr {$pinx-1.2}]
 for {set k -1} {$k <= 1} {incr k} { via2 [expr {$pinx+$k}] $vssay }
+# The follower load switches 540 uA at every edge; its return reaches the pin
+# on a track of its own, so that its steps stay off the vssa track that the
+# capacitors' bottom plates and the switches' bodies share
+set lowx 1.0
+rect m3 [expr {$lowx-0.25}] [tracky vssa_low] [expr {$lowx+0.25}] $vssay
+via2 $lowx [tracky vssa_low]
+via2 $lowx $vssay
+riser vssa $lowx [tracky vssa_low] $vssay
+reach vssa_low $lowx
+reach vssa $lowx
 
 ### Capacitors above the channel
 # Top plates (metal4) reach down past the bottom plate's edge to a via3

@@ -57,46 +57,10 @@ The decision is made on one integrating node. The monitor photodiode's own 10 pF
 
 Every figure is from the sign-off run of commit TODO-FIGURE: `signoff run` of `signoff/apc.toml` and `signoff/core.toml`, the whole of `.ci/run` in a clean clone on this machine. The column "Extracted core" simulates the comparator core from its extracted layout and the other blocks from their schematics, with estimated wire loads between blocks. The column "Model" is the per-burst model in the same run, from the parameters that its bench measured at each corner (`doc/model.rst`). The column "Schematic" is TODO-FIGURE: `signoff sim` of the same circuits with every block on its schematic (`--schematic`), at every row's corners. "Where" names the case of the extracted core's worst figure. The first fourteen rows are the specification's, the others the project's own. A row marked pending is on `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gives each figure's least, typical and greatest value.
 
-| Row | Limit | Model | Schematic | Extracted core | Where | Status |
-|---|---|---|---|---|---|---|
-| Decision-point error, 500 Mb/s and 1 Gb/s, zero density 0 to 0.75 | within 15 uA | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Decision-point error with the core drawn (`signoff/core.toml`), 1 Gb/s, zero density 0.75 | within 15 uA | | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Decision-point mismatch, sigma of 30 samples, tt and ss_cold | 13.3 uA (40 uA at 3 sigma) | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Decision-point mismatch goal, sigma | 8.3 uA (25 uA at 3 sigma) | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Whole loop at typical, 64-bit bursts, from code 26 | 1 LSB from code 30 | | TODO-FIGURE | TODO-FIGURE | tt, all six cases | TODO-FIGURE |
-| Whole loop at every corner against the model's codes, 1 Gb/s, zero density 0.5, 32-bit bursts | 1 LSB | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Wake-up, release to mirror current within 2 % | 25 ns | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Decision of the first burst after release | within 15 uA | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Active supply current, 1 Gb/s, zero density 0.5 | 1500 uA | | TODO-FIGURE | TODO-FIGURE | tt | TODO-FIGURE |
-| Power-down current, 1.98 V, 85 C, data toggling | 5 uA | | TODO-FIGURE | TODO-FIGURE | ff_hot | TODO-FIGURE |
-| Model against transistors, 1 Gb/s, zero density 0.5 | within 5 uA | | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Counter bench failures, unknown outputs after reset | 0, 0 | | | TODO-FIGURE | Icarus | TODO-FIGURE |
-| Counter flow: violations, setup and hold slack with 5 % derate | 0, >= 0, >= 0 | | | TODO-FIGURE | slow and fast | TODO-FIGURE |
-| Core layout: DRC (KLayout and Magic), LVS | clean, match | | | TODO-FIGURE | `signoff/core.toml` | TODO-FIGURE |
-| S1 overdrives at V_R (NMOS, PMOS) | > 0 | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Mirror saturation margin, S1 closed and open | 100 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Hold error of A with S1 open, operating point | within 8 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| A in zeros against A in ones, first burst, 1 Gb/s | within 8 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| A's lowest point below its level in ones, 1 Gb/s | 50 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Mirror cascode margin at A's lowest point, 1 Gb/s | >= 0 | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Laser current at mid-bit of each isolated one against its settled value, first burst, zero density 0.5 and 0.75 | within 3 % | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Laser current at mid-bit of each one in runs of ones against its settled value, first burst, zero density 0 and 0.25 | within 3 % | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| `iref` ripple at mid-bit over the first burst, peak to peak | 1 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Lower clamp current at rest | 0.12 uA | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Lower clamp current at V_R - 250 mV | 0.12 uA | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Upper clamp current at V_R + 250 mV | 0.12 uA | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Mirror margin with the lower clamp carrying the reference | >= 0 | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Swing of X in the decision cases | 250 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Overload at code 63: vdda minus highest X | >= 0 | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Overload at code 0: lowest X, mirror margin | >= 0 | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Latch trip point, delay at 1 mV | within 1 mV, 2 ns | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Driver overlap above mid-supply, S1 against DAC pulse | >= 100 mV, within 5 ps | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| DAC pair's common node at the hand-over | 100 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| D and DB parked in power-down, data toggling | within 100 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Bias nodes (`iref`, `ncas`, `vcb`, `vcl`, `vcu`, `vrep`, `vload`) within 2 mV of final after release | 24 ns | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Keeper level against V_R | within 20 mV | | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE | TODO-FIGURE |
-| Active supply current, 1 Gb/s, zero density 0 and 0.75 | 1500 uA | | TODO-FIGURE | TODO-FIGURE | tt, TODO-FIGURE | TODO-FIGURE |
-| Supply current while parked between bursts, reset closed, data low | 1200 uA | | TODO-FIGURE | TODO-FIGURE | tt | TODO-FIGURE |
+<!-- Results table: generated by scripts/datasheet_tables.py --readme; do not edit by hand -->
+<!-- End of the generated results table -->
+
+The drawn core's own configuration, `signoff/core.toml`, TODO-FIGURE(core run: decision row, DRC, LVS).
 
 ## Using it
 
