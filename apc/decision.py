@@ -4,7 +4,7 @@ import sys
 
 from . import results
 
-SEARCH_STROBES = 9
+SEARCH_STROBES = 11
 HOLD_PERIODS = range(1, 5)
 # Decisions may disagree near the trip point by the latch's history: at
 # ss_cold X - R moves by about 1 mV between the search's strobes and the

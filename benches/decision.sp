@@ -3,7 +3,7 @@
 * settled code-30 laser current times (1 + offset / 540 uA), with offsets of
 * center +12 uA and center -12 uA. X - R at each strobe is printed, and the
 * post script interpolates the point to the latch's own trip voltage, which a
-* search of nine strobes finds in the same run before the bursts. When the
+* search of eleven strobes finds in the same run before the bursts. When the
 * point falls outside the pair, the run goes on with a third and a fourth
 * burst at the pair moved onto the point; otherwise it stops after the second.
 .include ../circuits/apc_analog.sp
@@ -25,7 +25,7 @@
 * current, and after 48 ns within 0.3 mV. Bursts start 40 ns after the last
 * one ended, a whole number of pattern periods at every rate.
 .param tread=1n tread2=5n holdend=6n
-.param searchrelease=10n searchstrobe=17n searchcycle=7n searchhigh=2n searchstrobes=9
+.param searchrelease=10n searchstrobe=17n searchcycle=7n searchhigh=2n searchstrobes=11
 .param searchend={searchstrobe+searchstrobes*searchcycle}
 .param release1={searchend+48n} start1={release1+8n} end1={start1+nbits*tbit}
 .param release2={end1+32n} start2={release2+8n} end2={start2+nbits*tbit}
@@ -51,20 +51,25 @@ Vside side 0 pwl(0 1 {release2-16n} 1 {release2-15n} -1 {release3-16n} -1 {relea
 Bgain gain 0 v = 1 + (v(centerua) + v(side) * {step}) / 540
 
 * Trip search charge
-* Light pulses between the search strobes move X by 16 mV, then half as much
-* each time, down while dec is high and up while it is low. The photodiode's
-* own capacitance takes the charge, so X and R keep their real loads; the
-* search reads X - R itself, so the step sizes need not be exact.
+* Light pulses between the search strobes move X by 16 mV, then 0.6 times as
+* much each time, down while dec is high and up while it is low. The steps
+* shrink by less than half, so later strobes can undo an early one that the
+* latch's history decided wrong: halving steps could not, when the first
+* strobe decided high 1 mV under a trip point in one ss_cold mismatch sample.
+* The photodiode's own capacitance takes the charge, so X and R keep their
+* real loads; the search reads X - R itself, so the steps need not be exact.
 .param searchcharge={16m*10.6p/0.9n}
 Vsearch search 0 pwl(0 0
 + {searchstrobe+searchhigh+1n} 0 {searchstrobe+searchhigh+1n+0.1n} 1 {searchstrobe+searchhigh+1n+0.9n} 1 {searchstrobe+searchhigh+1n+1n} 0
-+ {searchstrobe+1*searchcycle+searchhigh+1n} 0 {searchstrobe+1*searchcycle+searchhigh+1n+0.1n} 0.5 {searchstrobe+1*searchcycle+searchhigh+1n+0.9n} 0.5 {searchstrobe+1*searchcycle+searchhigh+1n+1n} 0
-+ {searchstrobe+2*searchcycle+searchhigh+1n} 0 {searchstrobe+2*searchcycle+searchhigh+1n+0.1n} 0.25 {searchstrobe+2*searchcycle+searchhigh+1n+0.9n} 0.25 {searchstrobe+2*searchcycle+searchhigh+1n+1n} 0
-+ {searchstrobe+3*searchcycle+searchhigh+1n} 0 {searchstrobe+3*searchcycle+searchhigh+1n+0.1n} 0.125 {searchstrobe+3*searchcycle+searchhigh+1n+0.9n} 0.125 {searchstrobe+3*searchcycle+searchhigh+1n+1n} 0
-+ {searchstrobe+4*searchcycle+searchhigh+1n} 0 {searchstrobe+4*searchcycle+searchhigh+1n+0.1n} 0.0625 {searchstrobe+4*searchcycle+searchhigh+1n+0.9n} 0.0625 {searchstrobe+4*searchcycle+searchhigh+1n+1n} 0
-+ {searchstrobe+5*searchcycle+searchhigh+1n} 0 {searchstrobe+5*searchcycle+searchhigh+1n+0.1n} 0.03125 {searchstrobe+5*searchcycle+searchhigh+1n+0.9n} 0.03125 {searchstrobe+5*searchcycle+searchhigh+1n+1n} 0
-+ {searchstrobe+6*searchcycle+searchhigh+1n} 0 {searchstrobe+6*searchcycle+searchhigh+1n+0.1n} 0.015625 {searchstrobe+6*searchcycle+searchhigh+1n+0.9n} 0.015625 {searchstrobe+6*searchcycle+searchhigh+1n+1n} 0
-+ {searchstrobe+7*searchcycle+searchhigh+1n} 0 {searchstrobe+7*searchcycle+searchhigh+1n+0.1n} 0.0078125 {searchstrobe+7*searchcycle+searchhigh+1n+0.9n} 0.0078125 {searchstrobe+7*searchcycle+searchhigh+1n+1n} 0)
++ {searchstrobe+1*searchcycle+searchhigh+1n} 0 {searchstrobe+1*searchcycle+searchhigh+1n+0.1n} 0.6 {searchstrobe+1*searchcycle+searchhigh+1n+0.9n} 0.6 {searchstrobe+1*searchcycle+searchhigh+1n+1n} 0
++ {searchstrobe+2*searchcycle+searchhigh+1n} 0 {searchstrobe+2*searchcycle+searchhigh+1n+0.1n} 0.36 {searchstrobe+2*searchcycle+searchhigh+1n+0.9n} 0.36 {searchstrobe+2*searchcycle+searchhigh+1n+1n} 0
++ {searchstrobe+3*searchcycle+searchhigh+1n} 0 {searchstrobe+3*searchcycle+searchhigh+1n+0.1n} 0.216 {searchstrobe+3*searchcycle+searchhigh+1n+0.9n} 0.216 {searchstrobe+3*searchcycle+searchhigh+1n+1n} 0
++ {searchstrobe+4*searchcycle+searchhigh+1n} 0 {searchstrobe+4*searchcycle+searchhigh+1n+0.1n} 0.1296 {searchstrobe+4*searchcycle+searchhigh+1n+0.9n} 0.1296 {searchstrobe+4*searchcycle+searchhigh+1n+1n} 0
++ {searchstrobe+5*searchcycle+searchhigh+1n} 0 {searchstrobe+5*searchcycle+searchhigh+1n+0.1n} 0.07776 {searchstrobe+5*searchcycle+searchhigh+1n+0.9n} 0.07776 {searchstrobe+5*searchcycle+searchhigh+1n+1n} 0
++ {searchstrobe+6*searchcycle+searchhigh+1n} 0 {searchstrobe+6*searchcycle+searchhigh+1n+0.1n} 0.046656 {searchstrobe+6*searchcycle+searchhigh+1n+0.9n} 0.046656 {searchstrobe+6*searchcycle+searchhigh+1n+1n} 0
++ {searchstrobe+7*searchcycle+searchhigh+1n} 0 {searchstrobe+7*searchcycle+searchhigh+1n+0.1n} 0.0279936 {searchstrobe+7*searchcycle+searchhigh+1n+0.9n} 0.0279936 {searchstrobe+7*searchcycle+searchhigh+1n+1n} 0
++ {searchstrobe+8*searchcycle+searchhigh+1n} 0 {searchstrobe+8*searchcycle+searchhigh+1n+0.1n} 0.0167962 {searchstrobe+8*searchcycle+searchhigh+1n+0.9n} 0.0167962 {searchstrobe+8*searchcycle+searchhigh+1n+1n} 0
++ {searchstrobe+9*searchcycle+searchhigh+1n} 0 {searchstrobe+9*searchcycle+searchhigh+1n+0.1n} 0.0100777 {searchstrobe+9*searchcycle+searchhigh+1n+0.9n} 0.0100777 {searchstrobe+9*searchcycle+searchhigh+1n+1n} 0)
 Bsearch vpd mon I = {searchcharge} * v(search) * (1 - 2 * v(dec) / {vdd})
 
 * Data: fixed pattern in two burst windows, after the hold-high window
@@ -78,7 +83,7 @@ Bdata dataideal 0 v={v(hold)*vdd + v(pattern)*v(window)}
 Xdatadrive dataideal datain vddd vssa digital_driver
 
 * Control: reset and sample released for the search and before each burst
-* The strobe runs nine times in the search, each time after 5 ns low, as long
+* The strobe runs eleven times in the search, each time after 5 ns low, as long
 * as the latch needs to forget its last decision, and once after each burst.
 * One more strobe, whose decision is not read, leads the search, because the
 * first strobe after a long rest decided apart from the later ones by 0.7 mV
@@ -104,6 +109,8 @@ Vstrobe strobeideal 0 pwl(0 0
 + {searchstrobe+6*searchcycle} 0 {searchstrobe+6*searchcycle+edge} {vdd} {searchstrobe+6*searchcycle+searchhigh} {vdd} {searchstrobe+6*searchcycle+searchhigh+edge} 0
 + {searchstrobe+7*searchcycle} 0 {searchstrobe+7*searchcycle+edge} {vdd} {searchstrobe+7*searchcycle+searchhigh} {vdd} {searchstrobe+7*searchcycle+searchhigh+edge} 0
 + {searchstrobe+8*searchcycle} 0 {searchstrobe+8*searchcycle+edge} {vdd} {searchstrobe+8*searchcycle+searchhigh} {vdd} {searchstrobe+8*searchcycle+searchhigh+edge} 0
++ {searchstrobe+9*searchcycle} 0 {searchstrobe+9*searchcycle+edge} {vdd} {searchstrobe+9*searchcycle+searchhigh} {vdd} {searchstrobe+9*searchcycle+searchhigh+edge} 0
++ {searchstrobe+10*searchcycle} 0 {searchstrobe+10*searchcycle+edge} {vdd} {searchstrobe+10*searchcycle+searchhigh} {vdd} {searchstrobe+10*searchcycle+searchhigh+edge} 0
 + {end1+4n} 0 {end1+4n+edge} {vdd} {end1+8n} {vdd} {end1+8n+edge} 0
 + {end2+4n} 0 {end2+4n+edge} {vdd} {end2+8n} {vdd} {end2+8n+edge} 0
 + {end3+4n} 0 {end3+4n+edge} {vdd} {end3+8n} {vdd} {end3+8n+edge} 0

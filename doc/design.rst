@@ -86,6 +86,19 @@ parked between bursts with data low, the sink draws nothing. Its gate line
 ``vload`` carries nothing else, so the sink's switching never reaches
 ``iref``, ``ncas`` or the DAC.
 
+At each one the sink's source falls from 0.5 to 0.8 V onto vssa and pulls
+``vload`` 50 to 80 mV down through the gate, so at mid-bit of an isolated
+one the sink carries 0.82 to 0.85 of the mirror's current and Y rises 14 to
+20 mV; a long run of ones settles within a few percent. The decision rows
+hold; the shortfall and the hand-over's timing are on the pending list.
+
+The PMOS gate drivers of S1 and the compensation switch (W=6 over 12) drive
+0.15 pF of switch gate and about 30 fF of track, a fan-out of about six on
+their 35 fF of D or DB. Their supply current is mostly that load's own charge
+(66 and 69 uA at 1 Gb/s, zero density 0.5, tt). Smaller drivers would slow
+the PMOS edges, whose lag behind the NMOS already sets A's dip, and were not
+tried; the data driver, whose outputs carry about 150 fF each, is unchanged.
+
 Three earlier loads are recorded in Design failures, section Compensation
 path, Follower load and the active current. Fed from vdda in zeros, the load
 drew its current there too. With its cascode switched onto ``ncas``, it kicked

@@ -7,13 +7,15 @@ circuit was reviewed from its waveforms (cases L1 to L10), and the changes
 that followed were reviewed once more by a reviewer who had only the
 specification and the changed plan (cases N1 to N6). Each row gives the
 failing case, its severity, the fix and the test or run that covers it, with
-that run's result now. Results are from the sign-off run of commit 21348fb,
-the whole ``.ci/run`` in a clean clone on this machine, unless another run is
-named. In that run the comparator core is simulated from its extracted layout
-and every other block from its schematic. ``apc`` ended SIGNOFF OPEN with
-only the rows on the pending list failing, ``core`` ended SIGNOFF PASS, and
-every planted fault was caught (three of three in ``apc``, one of one in
-``core``).
+that run's result. The results of the sections Plan, First whole circuit and
+Changed plan are from the sign-off run of commit 21348fb, before the follower
+load moved to a gate line of its own, except cases N1, N3 and N5, which that
+change touched and which carry the figures of the section Drawn core's run.
+That run is the sign-off run of commit TODO-FIGURE(final commit), the whole
+``.ci/run`` in a clean clone on this machine. In both runs the comparator
+core is simulated from its extracted layout and every other block from its
+schematic; ``apc`` ended SIGNOFF OPEN with only the rows on the pending list
+failing, ``core`` ended SIGNOFF PASS, and every planted fault was caught.
 
 Plan
 ----
@@ -361,9 +363,9 @@ Changed plan
        ``startup`` should also print the lowest ``ncas`` and X and Y at
        ``rst_int``.
      - ``wakeup`` at every corner
-     - Open. The first burst after wake-up decides -11.46 uA at sf, 7.5 uA
-       below the decision bench's -3.99 uA there; on the pending list as
-       ``review_release_transient``
+     - Open. The first burst after wake-up decides -8.86 uA at sf, 3.8 uA
+       below the decision bench's -5.07 uA there, and X dips 5 to 68 mV at
+       release; on the pending list as ``review_release_transient``
    * - N2
      - While D and DB overlap, X and Y are tied through both switches, so X
        loses about 2.8 % of its distance from Y in each pattern period. The
@@ -393,8 +395,8 @@ Changed plan
        decided +35 to +56 uA, in the sign-off run of commit 6f3c678). Both
        were taken back.
      - ``supply`` at tt
-     - 1788 uA at tt (1663 uA over a whole burst period); on the pending list
-       after three attempts
+     - Fixed by the load on a gate line of its own (case D2): 1431 uA at tt,
+       met
    * - N4
      - A ``pwr_dn`` pulse shorter than a clock period cuts the biases but is
        never seen by the counter, which then counts on a disturbed burst.
@@ -410,7 +412,8 @@ Changed plan
      - Not fixed.
      - None yet
      - Open; on the pending list as ``review_a_spikes``. A's dip below its
-       level in the one reaches 48.6 mV at ff_hot, against 50 mV
+       level in the one reaches 45.3 mV at ff_hot, against 50 mV: as D falls,
+       S1's NMOS lets go of A a gate delay before its PMOS does
    * - N6
      - The bench's reference is not 540 uA at every corner.
      - Minor
@@ -457,7 +460,10 @@ TODO-FIGURE(final commit) unless another run is named.
      - Own rows ``decision_laser_isolated``, ``decision_laser_run`` and
        ``decision_iref_ripple`` at every corner, both rates, every zero
        density
-     - TODO-FIGURE(D1 result)
+     - Laser current at mid-bit within -1.14 to +0.81 % of its settled value
+       (-2.5 % at ss_cold before, on the old schematic in a run outside CI) and
+       ``iref`` within 0.13 mV at mid-bit (about 5 mV before), at every
+       corner, rate and zero density; the rows are met
    * - D2
      - Active current 1788 uA at tt against 1500 uA.
      - Blocks active_current
@@ -468,7 +474,9 @@ TODO-FIGURE(final commit) unless another run is named.
        failures, section Bias branches cut for the active current.
      - ``supply`` at tt, with own rows at zero densities 0 and 0.75 and the
        parked current
-     - TODO-FIGURE(D2 result)
+     - 1431 uA at tt, 1 Gb/s, zero density 0.5, met and off the pending list;
+       920 uA at zero density 0 and 1163 uA at 0.75; 901 uA parked between
+       bursts
    * - D3
      - ``make loop`` stopped on a fresh clone: the loop target did not build
        the drawn core.
@@ -502,7 +510,10 @@ TODO-FIGURE(final commit) unless another run is named.
        set by ``iref``'s overshoot at release, which the follower load's line
        follows (``review_margins``).
      - ``decision``, ``startup``, ``wakeup`` at every corner
-     - TODO-FIGURE(D6 result)
+     - First burst after wake-up -8.86 uA at sf, 41 % inside its limit. A's
+       dip 45.3 mV at ff_hot (9 % inside) and settling 23.7 ns at sf (1 %
+       inside), both under the 20 % asked for; on the pending list as
+       ``review_margins``
    * - R1
      - The follower load does not carry the mirror's current in short ones:
        at each one its source falls from 0.5 to 0.8 V onto vssa and pulls
@@ -534,14 +545,14 @@ TODO-FIGURE(final commit) unless another run is named.
      - The ``ncas`` diode keeps the width that leaves the mirror's margin at
        100.6 mV; the comment is corrected.
      - ``startup`` at every corner
-     - TODO-FIGURE(R3 result)
+     - 23.7 ns at sf, the worst corner, met
    * - R4
      - Active current: 1427 uA with the load's switch on ``comp_gate_p``,
        1530 uA with it on D.
      - Marginal; fails on the D variant
      - The switch stays on ``comp_gate_p``.
      - ``supply`` at tt
-     - TODO-FIGURE(R4 result)
+     - 1431 uA at tt, met
    * - R5
      - The load's 540 uA, switched at every edge, returned along the shared
        ``vssa`` track for about 71 um, about 4 mV steps under the capacitors'
@@ -559,7 +570,7 @@ TODO-FIGURE(final commit) unless another run is named.
      - No finding
      - None.
      - ``wakeup`` at every corner; the reviewer's run of the short power-down
-     - TODO-FIGURE(R6 result)
+     - First burst after a settled power-down -8.86 uA at sf, met
 
 The reviewer also ran, with no fault found: the sink's kicks against
 ``iref`` (0.08 to 0.16 mV peak to peak over a burst), the laser current

@@ -5,8 +5,8 @@ import pytest
 from apc import decision, results
 
 
-# Trip search that brackets 0 mV between -0.25 and +0.25 mV
-SEARCH = [(-0.7, 0), (15.3, 1.8), (7.3, 1.8), (3.3, 1.8), (1.3, 1.8), (0.3, 1.8), (-0.2, 0), (0.05, 1.8), (-0.07, 0)]
+# Trip search whose final bracket is -0.07 to +0.05 mV
+SEARCH = [(-0.7, 0), (15.3, 1.8), (5.7, 1.8), (-0.06, 0), (3.4, 1.8), (1.3, 1.8), (0.5, 1.8), (-0.3, 0), (0.2, 1.8), (0.05, 1.8), (-0.07, 0)]
 
 
 def search(pairs=SEARCH, supply=1.8):
@@ -62,7 +62,7 @@ def test_moved_pair_is_read_from_the_last_pass():
                       "decision_cascode_margin_mv = 100", "decision_zero_density = 0",
                       "decision_laser_dev_high_pct = 0", "decision_laser_dev_low_pct = 0",
                       "decision_iref_ripple_mv = 0", "decision_iref_spike_mv = 0"]
-                     + [f"decision_{name} = {value}" for name, value in search([(-1, 0), (1, 1.8)] * 5).items()])
+                     + [f"decision_{name} = {value}" for name, value in search([(-1, 0), (1, 1.8)] * 6).items()])
     values = decision.figures(results.read(text))
     assert values["error_ua"] == pytest.approx(-20)
 
