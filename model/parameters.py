@@ -106,11 +106,16 @@ def from_dc(found):
             "clamp_high_mv": results.last(found, "dc_clamp_high_mv")}
 
 
+# Strobes of the latch deck's search; the latch alone has no leakage into x
+# and no history from bursts, so its search halves its steps
+LATCH_SEARCH_STROBES = 9
+
+
 def from_latch(found):
     """The latch's trip point from its search."""
     supply = results.last(found, "latch_supply_v")
     pairs = [(results.last(found, f"latch_search_mv_{k}"), results.last(found, f"latch_search_dec_{k}"))
-             for k in range(decision.SEARCH_STROBES)]
+             for k in range(LATCH_SEARCH_STROBES)]
     return {"trip_mv": decision.trip_point(pairs, supply)}
 
 

@@ -1,7 +1,7 @@
 * Model bench: latch trip point
 * The latch alone, with 10.5 pF on x and the 2 pF MIM on r, both sampled at
-* the rest level and then left floating. Nine strobes search the trip point
-* as the decision bench does: a light pulse between strobes moves x by 16 mV,
+* the rest level and then left floating. Nine strobes search the trip point:
+* a light pulse between strobes moves x by 16 mV,
 * then half as much each time, down while dec is high and up while it is low.
 * One more strobe, whose decision is not read, leads the search.
 .include ../../circuits/apc_latch.sp
