@@ -29,8 +29,9 @@ no mismatch). The counter has no analog corner and is not run.
 Results
 -------
 
-The run used the circuits, benches and layout script of commit
-TODO-FIGURE(final commit), whose sign-off run the README quotes.
+The run used the circuits and layout script of commit c9aa6f2, which the
+sign-off run that the README quotes (commit 0eac36a) keeps; the decision
+bench still searched its trip point with halving steps then.
 Every figure below is from the extracted core and the schematics of the other
 blocks. A verdict is the row's own limit at the crossing. The decision bench's
 one case (1 Gb/s, zero density 0.75) has isolated ones only, so its laser

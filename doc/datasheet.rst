@@ -317,7 +317,7 @@ the specification sets none. The tables are written by
 Counter
 ~~~~~~~
 
-From the sign-off run of commit 21348fb (the ``flow`` and ``logic``
+From the sign-off run of commit 0eac36a (the ``flow`` and ``logic``
 benches). The counter's current sits on ``vddd`` and is the flow's estimate
 from the standard cells' Liberty files after routing, not a transistor
 simulation. The kit has no 85 C library, so the leakage is read at 100 C and
@@ -367,7 +367,7 @@ What is not met
 ---------------
 
 The items below stand on the pending list, ``signoff/pending``. Figures are
-from the sign-off run of commit TODO-FIGURE(final commit), with the comparator
+from the sign-off run of commit 0eac36a, with the comparator
 core simulated from its extracted layout, unless another run is named.
 
 - The lower clamp leaks 0.33 uA into X at rest and 440 uA at V_R - 250 mV,
@@ -392,14 +392,14 @@ core simulated from its extracted layout, unless another run is named.
 - At release ``ncas`` falls to 0.55 to 0.61 V before the bias block's master
   conducts, and X dips 5 to 68 mV below its final level. The first burst
   after wake-up then decides -8.86 uA from the reference at sf, within its
-  row but 3.8 uA from the same corner's steady-state decision (Design review,
+  row but 3.8 uA from the same corner's steady-state -5.11 uA (Design review,
   section Changed plan, case N1).
 - While D and DB overlap, X is tied to Y, which cuts the decision slope at
-  tt, 1 Gb/s, zero density 0.5 to 1.27 mV/uA, 43 % of the ideal
+  tt, 1 Gb/s, zero density 0.5 to 1.26 mV/uA, 42 % of the ideal
   integrator's 2.97 mV/uA. Every voltage error at the strobe therefore counts
-  about 2.3 times more in current (Design review, section Changed plan, case
+  about 2.4 times more in current (Design review, section Changed plan, case
   N2).
-- The switch node A dips up to 45.3 mV below its level in the ones at ff_hot,
+- The switch node A dips up to 45.4 mV below its level in the ones at ff_hot,
   against the project's 50 mV, as S1's NMOS lets go of A a gate delay before
   its PMOS does; it rose about 40 mV for 100 ps at each edge at sf in an
   earlier run (Design review, section Changed plan, case N5), which no row
@@ -409,20 +409,19 @@ core simulated from its extracted layout, unless another run is named.
   X - R between the strobes of the trip search, so the decision figures there
   carry about 0.5 uA from the search (sign-off run of commit 26e456a), and
   the model, whose latch deck has no leakage, sits
-  TODO-FIGURE(model less extracted core, decision point at ss_cold) from the
-  transistors there.
-- The whole CI run took
-  TODO-FIGURE(CPU-minutes of the whole CI run, clean clone) against the
-  project's aim of 100.
+  1.29 uA from the transistors there.
+- The whole CI run took 117.6 CPU-minutes (18.1 min on 8 cores) in that run,
+  with other work beside it, against the project's aim of 100.
 
 Plots
 -----
 
 ``make plots`` simulates the wake-up waveforms at tt and draws every plot
 whose input exists. The decision and loop-noise plots come from the model's
-records at tt (``make records``, run on commit 21348fb), the corner plot from
-the loop bench of the sign-off run of commit 21348fb, and the wake-up plot
-from its own bench on the extracted core (commit 21348fb). Each plot names
+records at tt (``make records``, run on the circuits of commit c9aa6f2, which
+commit 0eac36a keeps), the corner plot from the loop bench of the sign-off
+run of commit 0eac36a, and the wake-up plot from its own bench on the
+extracted core of commit 0eac36a. Each plot names
 its source along its bottom edge.
 
 Decision-point error against data rate, compensated (solid) and without the

@@ -36,8 +36,8 @@ hands the mirror's current over at the same instant as the DAC steers the
 laser current.
 
 While the two switches overlap, X and Y are tied through them. At typical the
-model's tie terms put X's loss toward Y at each one at
-TODO-FIGURE(X's loss toward Y at each one, tt, model tie terms). The decision
+model's tie terms put X's loss toward Y at 6.8 % of X - R at each one (0.73 pF
+against 10.8 pF, sign-off run of commit 0eac36a). The decision
 point is unaffected, but the decision slope falls; its figures are in the
 bedrail-apc datasheet, section What is not met.
 

@@ -11,7 +11,7 @@ that run's result. The results of the sections Plan, First whole circuit and
 Changed plan are from the sign-off run of commit 21348fb, before the follower
 load moved to a gate line of its own, except cases N1, N3 and N5, which that
 change touched and which carry the figures of the section Drawn core's run.
-That run is the sign-off run of commit TODO-FIGURE(final commit), the whole
+That run is the sign-off run of commit 0eac36a, the whole
 ``.ci/run`` in a clean clone on this machine. In both runs the comparator
 core is simulated from its extracted layout and every other block from its
 schematic; ``apc`` ended SIGNOFF OPEN with only the rows on the pending list
@@ -364,7 +364,7 @@ Changed plan
        ``rst_int``.
      - ``wakeup`` at every corner
      - Open. The first burst after wake-up decides -8.86 uA at sf, 3.8 uA
-       below the decision bench's -5.07 uA there, and X dips 5 to 68 mV at
+       below the decision bench's -5.11 uA there, and X dips 5 to 68 mV at
        release; on the pending list as ``review_release_transient``
    * - N2
      - While D and DB overlap, X and Y are tied through both switches, so X
@@ -412,7 +412,7 @@ Changed plan
      - Not fixed.
      - None yet
      - Open; on the pending list as ``review_a_spikes``. A's dip below its
-       level in the one reaches 45.3 mV at ff_hot, against 50 mV: as D falls,
+       level in the one reaches 45.4 mV at ff_hot, against 50 mV: as D falls,
        S1's NMOS lets go of A a gate delay before its PMOS does
    * - N6
      - The bench's reference is not 540 uA at every corner.
@@ -432,7 +432,7 @@ block's supply, the README's commands tried on a fresh clone, and one fresh
 reviewer (cases D1 to D6). The fix changed the plan, and one more fresh
 reviewer, who had the specification and the changed plan, hunted failing
 cases in it (cases R1 onwards). Results are from the sign-off run of commit
-TODO-FIGURE(final commit) unless another run is named.
+0eac36a unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -460,7 +460,7 @@ TODO-FIGURE(final commit) unless another run is named.
      - Own rows ``decision_laser_isolated``, ``decision_laser_run`` and
        ``decision_iref_ripple`` at every corner, both rates, every zero
        density
-     - Laser current at mid-bit within -1.14 to +0.81 % of its settled value
+     - Laser current at mid-bit within -1.15 to +0.81 % of its settled value
        (-2.5 % at ss_cold before, on the old schematic in a run outside CI) and
        ``iref`` within 0.13 mV at mid-bit (about 5 mV before), at every
        corner, rate and zero density; the rows are met
@@ -484,7 +484,10 @@ TODO-FIGURE(final commit) unless another run is named.
      - Every simulating target builds the layout first; a CI test checks it
        (``tests/test_make_loop.py``).
      - ``make loop`` on a fresh clone
-     - TODO-FIGURE(D3 result)
+     - On a fresh clone of commit 0eac36a, ``make loop`` drew and extracted the
+       core, then printed the codes 27 28 29 30 29 30 29 30 in 7.0 min (with
+       a CI run beside it); ``make layout`` and the model's commands of the
+       README followed without error
    * - D4
      - The corner crossings were a record of an old schematic, with bias
        settling and the upper clamp missing at ff, 85 C, 1.62 V.
@@ -500,7 +503,9 @@ TODO-FIGURE(final commit) unless another run is named.
      - Risks landing on a 2-core machine
      - No case, corner or sample dropped.
      - Wall and CPU time of ``.ci/run``
-     - TODO-FIGURE(D5 result)
+     - 18.1 min and 117.6 CPU-minutes, with other work beside it; over the aim,
+       on the pending list as ``ci_time``; the closing run's figures are in the
+       closing note
    * - D6
      - Thin margins: A's dip, bias settling, the first burst after wake-up.
      - Thin margins
@@ -511,7 +516,7 @@ TODO-FIGURE(final commit) unless another run is named.
        follows (``review_margins``).
      - ``decision``, ``startup``, ``wakeup`` at every corner
      - First burst after wake-up -8.86 uA at sf, 41 % inside its limit. A's
-       dip 45.3 mV at ff_hot (9 % inside) and settling 23.7 ns at sf (1 %
+       dip 45.4 mV at ff_hot (9 % inside) and settling 23.7 ns at sf (1 %
        inside), both under the 20 % asked for; on the pending list as
        ``review_margins``
    * - R1
@@ -536,7 +541,7 @@ TODO-FIGURE(final commit) unless another run is named.
      - Kept: a larger diode at the same density costs supply current.
      - ``decision_mismatch`` (30 samples at tt and ss_cold), which draws the
        load's mismatch with every other device's
-     - TODO-FIGURE(R2 result)
+     - Mismatch sigma 5.67 uA at tt and 4.88 uA at ss_cold, met
    * - R3
      - ``startup_settle`` at sf read 25.1 ns with the ``ncas`` diode at the old
        density, and the circuit comment on the parked ``vload`` level was

@@ -95,7 +95,7 @@ Agreement with the transistors
 
 The model bench holds the model's decision point at 1 Gb/s and zero density
 0.5 against the decision bench's, run in the same command on the same cells
-(row ``model_agreement``, within 5 uA). In the sign-off run of commit 21348fb
+(row ``model_agreement``, within 5 uA). In the sign-off run of commit 0eac36a
 (the whole ``.ci/run`` in a clean clone), with the comparator core from its
 extracted layout:
 
@@ -103,31 +103,31 @@ extracted layout:
 Corner  Model        Transistors  Difference Model slope  Transistor   Fit residual
                                                           slope
 ======= ============ ============ ========== ============ ============ ============
-tt      -4.11 uA     -4.08 uA     -0.02 uA   1.32 mV/uA   1.28 mV/uA   0.31 fC
-ss_cold -4.51 uA     -2.90 uA     -1.61 uA   1.99 mV/uA   1.76 mV/uA   0.98 fC
-ff_hot  -1.49 uA     -0.96 uA     -0.53 uA   1.15 mV/uA   1.17 mV/uA   0.33 fC
-sf      -4.23 uA     -3.99 uA     -0.24 uA   1.44 mV/uA   1.45 mV/uA   0.14 fC
-fs      -4.54 uA     -4.08 uA     -0.46 uA   1.13 mV/uA   1.12 mV/uA   0.19 fC
+tt      -4.94 uA     -4.34 uA     -0.60 uA   1.28 mV/uA   1.26 mV/uA   0.57 fC
+ss_cold -4.59 uA     -3.30 uA     -1.29 uA   1.46 mV/uA   1.57 mV/uA   1.17 fC
+ff_hot  -2.92 uA     -2.46 uA     -0.46 uA   1.13 mV/uA   1.17 mV/uA   0.47 fC
+sf      -5.67 uA     -5.11 uA     -0.56 uA   1.44 mV/uA   1.45 mV/uA   0.43 fC
+fs      -4.68 uA     -3.81 uA     -0.87 uA   1.10 mV/uA   1.12 mV/uA   0.41 fC
 ======= ============ ============ ========== ============ ============ ============
 
 The fit residual is the rms of the edges fit's misfit per half-one. Over all
 eight decision cases (500 Mb/s and 1 Gb/s, zero densities 0 to 0.75) the
-model stays within 0.57 uA of the decision rows at tt, 0.70 uA at ff_hot,
-0.43 uA at sf, 1.72 uA at fs and 2.17 uA at ss_cold, in the same run. The
+model stays within 1.41 uA of the decision rows at tt, 1.42 uA at ff_hot,
+1.46 uA at sf, 1.69 uA at fs and 2.57 uA at ss_cold, in the same run. The
 datasheet lists both side by side.
 
-The gap at ss_cold comes mostly from the trip point. The decision bench
-searches the trip point in place, where the lower clamp's 0.37 uA of leakage
-moves X - R by about 0.25 mV between the search's strobes, and finds 0.91 mV.
-The latch deck, with nothing leaking into x, finds -0.71 mV. The difference,
-1.6 mV at a slope of 1.8 mV/uA, is 0.9 uA of the 1.6 uA (pending list,
+Part of the gap at ss_cold comes from the trip point. The decision bench
+searches the trip point in place, where the lower clamp's 0.34 uA of leakage
+moves X - R between the search's strobes, and finds 0.12 mV. The latch deck,
+with nothing leaking into x, finds -0.48 mV. The difference, 0.60 mV at a
+slope of 1.57 mV/uA, is 0.4 uA of the 1.3 uA (pending list,
 ``review_trip_search_drift``).
 
 The edge terms show the compensation at work. At tt the rising edge puts
--38.8 fC on X and the falling edge +42.8 fC, so a whole one leaves +4.0 fC,
-which is 4.0 uA of decision-point error at 1 Gb/s and zero density 0.5. The
-ties at the two edges sum to 0.70 pF, so X - R loses 6.5 % of itself at every
-one while D and DB overlap, and the slope over 32 ones is 1.32 mV/uA against
+-40.5 fC on X and the falling edge +45.1 fC, so a whole one leaves +4.6 fC,
+which is 4.6 uA of decision-point error at 1 Gb/s and zero density 0.5. The
+ties at the two edges sum to 0.73 pF, so X - R loses 6.8 % of itself at every
+one while D and DB overlap, and the slope over 32 ones is 1.28 mV/uA against
 3.0 mV/uA for a plain integrator on 10.8 pF (design review, case N2).
 
 The loop bench scores the whole loop on transistors against the model's
@@ -142,8 +142,9 @@ Records
 a copy of the project with the compensation switch taken out (the variant
 patch ``tests/variants/no_compensation.patch``, on the core's schematic,
 since the patch does not change the drawn layout), and sweeps both models.
-It is not part of CI. The figures below are from one run at tt on commit
-21348fb, outside CI. The reference paper is An Automatic Power Control
+It is not part of CI. The figures below are from one run at tt on the
+circuits of commit c9aa6f2, outside CI (the later commits change the decision
+bench's trip search and documents, which the records do not use). The reference paper is An Automatic Power Control
 Circuit Suitable for High-Speed Burst-Mode Optical Transmitters, Section
 III.2.
 
@@ -153,12 +154,12 @@ Decision-point error against rate, 64-bit bursts, from the model:
 Rate      Compensated  Compensated  Uncompensated   Uncompensated
           zd 0.5       zd 0.75      zd 0.5          zd 0.75
 ========= ============ ============ =============== ===============
-50 Mb/s   -0.14 uA     -0.15 uA     +26.1 uA        +26.1 uA
-100 Mb/s  -0.36 uA     -0.35 uA     +57.5 uA        +57.6 uA
-170 Mb/s  -0.66 uA     -0.62 uA     +99.0 uA        +99.1 uA
-200 Mb/s  -0.79 uA     -0.74 uA     +115.9 uA       +116.0 uA
-500 Mb/s  -2.07 uA     -1.87 uA     +261.2 uA       +261.5 uA
-1 Gb/s    -4.11 uA     -3.69 uA     +435.5 uA       +435.9 uA
+50 Mb/s   -0.19 uA     -0.20 uA     +26.0 uA        +26.0 uA
+100 Mb/s  -0.45 uA     -0.44 uA     +57.4 uA        +57.4 uA
+170 Mb/s  -0.82 uA     -0.78 uA     +98.8 uA        +98.9 uA
+200 Mb/s  -0.97 uA     -0.92 uA     +115.7 uA       +115.8 uA
+500 Mb/s  -2.50 uA     -2.31 uA     +261.8 uA       +262.1 uA
+1 Gb/s    -4.94 uA     -4.54 uA     +438.8 uA       +439.2 uA
 ========= ============ ============ =============== ===============
 
 Set beside the paper:
@@ -171,7 +172,7 @@ Rate above which 100 uA of excess monitor         170 Mb/s          172 Mb/s    
 current no longer decides high, zd 0.5                                              1 Gb/s
 The same, zd 0.75                                 80 Mb/s           172 Mb/s        none up to
                                                                                     1 Gb/s
-Decision-point shift at 500 Mb/s, zd 0.5          up to 300 uA      +261 uA         -2.1 uA
+Decision-point shift at 500 Mb/s, zd 0.5          up to 300 uA      +262 uA         -2.5 uA
 ================================================= ================= =============== ==============
 
 The uncompensated comparator fails where the paper's did at zero density
@@ -179,25 +180,25 @@ The uncompensated comparator fails where the paper's did at zero density
 for each edge and both patterns have one rising and one falling edge for
 each one. The paper's comparator got worse with the longer zeros, which the
 model does not hold. Its edge terms were fitted on 1 ns zeros, where A has
-already fallen as far as it goes, and they leave an rms misfit of 45 fC
-against 0.31 fC with the compensation, so the uncompensated figures are
+already fallen as far as it goes, and they leave an rms misfit of 42 fC
+against 0.57 fC with the compensation, so the uncompensated figures are
 rough. On transistors the uncompensated decision bench at tt, 1 Gb/s and
 zero density 0.5 found no decision point: X ended on the lower clamp in both
 bursts, and its slope was 0.03 mV/uA.
 
 X - R at the strobe against the difference of monitor and reference current
-at 500 Mb/s, from the model (the clamps hold X - R between -393 and
-+817 mV):
+at 500 Mb/s, from the model (the clamps hold X - R between -395 and
++815 mV):
 
 ============ ========= ========= ========= =========== =========== ===========
 Difference   Comp.     Comp.     Comp.     Uncomp.     Uncomp.     Uncomp.
              zd 0      zd 0.5    zd 0.75   zd 0        zd 0.5      zd 0.75
 ============ ========= ========= ========= =========== =========== ===========
--200 uA      -393 mV   -393 mV   -377 mV   -393 mV     -393 mV     -393 mV
--100 uA      -393 mV   -251 mV   -187 mV   -393 mV     -393 mV     -393 mV
-0            -2 mV     +6 mV     +4 mV     +16 mV      -393 mV     -393 mV
-+100 uA      +817 mV   +263 mV   +195 mV   +817 mV     -391 mV     -301 mV
-+300 uA      +817 mV   +778 mV   +576 mV   +817 mV     +95 mV      +73 mV
+-200 uA      -395 mV   -395 mV   -368 mV   -395 mV     -395 mV     -395 mV
+-100 uA      -395 mV   -241 mV   -182 mV   -395 mV     -395 mV     -395 mV
+0            -2 mV     +7 mV     +5 mV     +16 mV      -395 mV     -395 mV
++100 uA      +815 mV   +255 mV   +191 mV   +816 mV     -389 mV     -301 mV
++300 uA      +815 mV   +751 mV   +564 mV   +816 mV     +92 mV      +71 mV
 ============ ========= ========= ========= =========== =========== ===========
 
 With the compensation X - R crosses zero at a difference of zero at every
@@ -206,10 +207,10 @@ Without it the crossing moves to about +260 uA at zero densities 0.5 and
 0.75.
 
 The loop over 100 bursts at tt (1 Gb/s, zero density 0.5, 32-bit bursts,
-from code 26, seed 1), with the input-referred noise estimate of 0.55 uA rms
+from code 26, seed 1), with the input-referred noise estimate of 0.56 uA rms
 added to each decision, reached code 30 at the fourth burst and then took
-only codes 29 and 30. With 32-bit bursts the decision point lies 3.6 uA
-below code 30's current and 14.2 uA above code 29's, many times the noise.
+only codes 29 and 30. With 32-bit bursts the decision point lies 4.5 uA
+below code 30's current and 13.4 uA above code 29's, many times the noise.
 
 A planted fault
 ---------------

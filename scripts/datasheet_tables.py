@@ -196,6 +196,10 @@ def readme_table(extracted, schematic, pending):
             model_text = f"{min(errors):.{digits}f} to {max(errors):.{digits}f}" if errors else "not run"
         met = all((low is None or v >= low) and (high is None or v <= high) for v in values)
         status = "met" if met else ("pending" if f"apc:spec:{name}" in pending else "missed")
+        if name.startswith("logic_"):
+            where = "Icarus"
+        elif name.startswith("flow_"):
+            where = "slow and fast"
         where = where.replace("rate=500000000.0", "500 Mb/s").replace("rate=1000000000.0", "1 Gb/s").replace("zd=", "zero density ")
         lines.append(f"| {label} | {limit} | {model_text} | {sch_text} | {text} | {where} | {status} |")
     return "\n".join(lines)
