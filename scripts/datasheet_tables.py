@@ -101,70 +101,70 @@ def table(rows):
     return "\n".join(lines)
 
 
-# Rows of the README's results table: label, limit text, the rows' names,
+# Rows of the README's results table: label, limit text, the row's name,
 # the digits, and what the model column shows (None, or a model bench figure)
 README_ROWS = [
-    ("Decision-point error, 500 Mb/s and 1 Gb/s, zero density 0 to 0.75", "within 15 uA", ["decision_error"], 2,
+    ("Decision-point error, 500 Mb/s and 1 Gb/s, zero density 0 to 0.75", "within 15 uA", "decision_error", 2,
      "model_error"),
     ("Decision-point mismatch, sigma of 30 samples, tt and ss_cold", "13.3 uA (40 uA at 3 sigma)",
-     ["decision_mismatch"], 2, None),
-    ("Decision-point mismatch goal, sigma", "8.3 uA (25 uA at 3 sigma)", ["decision_mismatch_stretch"], 2, None),
-    ("Whole loop at typical, 64-bit bursts, from code 26", "1 LSB from code 30", ["loop_typical"], 0, None),
+     "decision_mismatch", 2, None),
+    ("Decision-point mismatch goal, sigma", "8.3 uA (25 uA at 3 sigma)", "decision_mismatch_stretch", 2, None),
+    ("Whole loop at typical, 64-bit bursts, from code 26", "1 LSB from code 30", "loop_typical", 0, None),
     ("Whole loop at every corner against the model's codes, 1 Gb/s, zero density 0.5, 32-bit bursts", "1 LSB",
-     ["loop_corners"], 0, None),
-    ("Wake-up, release to mirror current within 2 %", "25 ns", ["wakeup_time"], 1, None),
-    ("Decision of the first burst after release", "within 15 uA", ["wakeup_decision"], 2, None),
-    ("Active supply current, 1 Gb/s, zero density 0.5", "1500 uA", ["active_current"], 0, None),
-    ("Power-down current, 1.98 V, 85 C, data toggling", "5 uA", ["powerdown_current"], 2, None),
-    ("Model against transistors, 1 Gb/s, zero density 0.5", "within 5 uA", ["model_agreement"], 2, None),
-    ("Counter bench failures", "0", ["logic_bench"], 0, None),
-    ("Counter outputs unknown after reset", "0", ["logic_reset"], 0, None),
-    ("Counter flow violations", "0", ["flow_violations"], 0, None),
-    ("Counter setup slack, 5 % derate, slow and fast", ">= 0 ns", ["flow_setup_slack"], 3, None),
-    ("Counter hold slack, 5 % derate, slow and fast", ">= 0 ns", ["flow_hold_slack"], 3, None),
-    ("S1 overdrive at V_R, NMOS", "> 0", ["core_overdrive_n"], 0, None),
-    ("S1 overdrive at V_R, PMOS", "> 0", ["core_overdrive_p"], 0, None),
-    ("Mirror saturation margin, S1 closed", "100 mV", ["core_mirror_margin_closed"], 1, None),
-    ("Hold error of A with S1 open, operating point", "within 8 mV", ["core_hold_error"], 2, None),
-    ("A in zeros against A in ones, first burst, 1 Gb/s", "within 8 mV", ["decision_hold_transient"], 1, None),
-    ("A's lowest point below its level in ones, 1 Gb/s", "50 mV", ["decision_dip"], 1, None),
-    ("Mirror cascode margin at A's lowest point, 1 Gb/s", ">= 0", ["decision_cascode_margin"], 0, None),
+     "loop_corners", 0, None),
+    ("Wake-up, release to mirror current within 2 %", "25 ns", "wakeup_time", 1, None),
+    ("Decision of the first burst after release", "within 15 uA", "wakeup_decision", 2, None),
+    ("Active supply current, 1 Gb/s, zero density 0.5", "1500 uA", "active_current", 0, None),
+    ("Power-down current, 1.98 V, 85 C, data toggling", "5 uA", "powerdown_current", 2, None),
+    ("Model against transistors, 1 Gb/s, zero density 0.5", "within 5 uA", "model_agreement", 2, None),
+    ("Counter bench failures", "0", "logic_bench", 0, None),
+    ("Counter outputs unknown after reset", "0", "logic_reset", 0, None),
+    ("Counter flow violations", "0", "flow_violations", 0, None),
+    ("Counter setup slack, 5 % derate, slow and fast", ">= 0 ns", "flow_setup_slack", 3, None),
+    ("Counter hold slack, 5 % derate, slow and fast", ">= 0 ns", "flow_hold_slack", 3, None),
+    ("S1 overdrive at V_R, NMOS", "> 0", "core_overdrive_n", 0, None),
+    ("S1 overdrive at V_R, PMOS", "> 0", "core_overdrive_p", 0, None),
+    ("Mirror saturation margin, S1 closed", "100 mV", "core_mirror_margin_closed", 1, None),
+    ("Hold error of A with S1 open, operating point", "within 8 mV", "core_hold_error", 2, None),
+    ("A in zeros against A in ones, first burst, 1 Gb/s", "within 8 mV", "decision_hold_transient", 1, None),
+    ("A's lowest point below its level in ones, 1 Gb/s", "50 mV", "decision_dip", 1, None),
+    ("Mirror cascode margin at A's lowest point, 1 Gb/s", ">= 0", "decision_cascode_margin", 0, None),
     ("Laser current at mid-bit of each isolated one against its settled value", "within 3 %",
-     ["decision_laser_isolated"], 2, None),
+     "decision_laser_isolated", 2, None),
     ("Laser current at mid-bit of each one in runs of ones against its settled value", "within 3 %",
-     ["decision_laser_run"], 2, None),
-    ("iref ripple at mid-bit over the first burst, peak to peak", "1 mV", ["decision_iref_ripple"], 3, None),
-    ("Active supply current, 1 Gb/s, zero density 0 and 0.75", "1500 uA", ["active_current_density"], 0, None),
-    ("Supply current while parked between bursts", "1200 uA", ["parked_current"], 0, None),
-    ("Lower clamp current at rest", "0.12 uA", ["core_clamp_rest"], 2, None),
-    ("Lower clamp current at V_R - 250 mV", "0.12 uA", ["core_clamp_low"], 1, None),
-    ("Upper clamp current at V_R + 250 mV", "0.12 uA", ["core_upper_clamp_high"], 3, None),
-    ("Mirror margin with the lower clamp carrying the reference", ">= 0", ["core_mirror_margin_clamped"], 1, None),
-    ("Swing of X in the decision cases", "250 mV", ["decision_x_swing"], 0, None),
-    ("Overload at code 63: vdda minus highest X", ">= 0", ["overload_x_high"], 1, None),
-    ("Overload at code 0: lowest X", ">= 0", ["overload_x_low"], 0, None),
-    ("Overload at code 0: mirror margin", ">= 0", ["overload_mirror_margin"], 1, None),
-    ("Latch trip point", "within 1 mV", ["latch_trip_point"], 2, None),
-    ("Latch delay at 1 mV", "2 ns", ["latch_delay"], 2, None),
-    ("Driver overlap above mid-supply", ">= 100 mV", ["databuf_crossing"], 0, None),
-    ("S1 against the DAC pulse", "within 5 ps", ["databuf_pulse"], 2, None),
-    ("DAC pair's common node at the hand-over", "100 mV", ["dac_sum_dip"], 1, None),
-    ("D parked in power-down, data toggling", "within 100 mV", ["powerdown_d_parked"], 2, None),
-    ("Bias nodes within 2 mV of final after release", "24 ns", ["startup_settle"], 1, None),
-    ("Keeper level against V_R", "within 20 mV", ["startup_keeper_offset"], 1, None),
+     "decision_laser_run", 2, None),
+    ("iref ripple at mid-bit over the first burst, peak to peak", "1 mV", "decision_iref_ripple", 3, None),
+    ("Active supply current, 1 Gb/s, zero density 0 and 0.75", "1500 uA", "active_current_density", 0, None),
+    ("Supply current while parked between bursts", "1200 uA", "parked_current", 0, None),
+    ("Lower clamp current at rest", "0.12 uA", "core_clamp_rest", 2, None),
+    ("Lower clamp current at V_R - 250 mV", "0.12 uA", "core_clamp_low", 1, None),
+    ("Upper clamp current at V_R + 250 mV", "0.12 uA", "core_upper_clamp_high", 3, None),
+    ("Mirror margin with the lower clamp carrying the reference", ">= 0", "core_mirror_margin_clamped", 1, None),
+    ("Swing of X in the decision cases", "250 mV", "decision_x_swing", 0, None),
+    ("Overload at code 63: vdda minus highest X", ">= 0", "overload_x_high", 1, None),
+    ("Overload at code 0: lowest X", ">= 0", "overload_x_low", 0, None),
+    ("Overload at code 0: mirror margin", ">= 0", "overload_mirror_margin", 1, None),
+    ("Latch trip point", "within 1 mV", "latch_trip_point", 2, None),
+    ("Latch delay at 1 mV", "2 ns", "latch_delay", 2, None),
+    ("Driver overlap above mid-supply", ">= 100 mV", "databuf_crossing", 0, None),
+    ("S1 against the DAC pulse", "within 5 ps", "databuf_pulse", 2, None),
+    ("DAC pair's common node at the hand-over", "100 mV", "dac_sum_dip", 1, None),
+    ("D parked in power-down, data toggling", "within 100 mV", "powerdown_d_parked", 2, None),
+    ("Bias nodes within 2 mV of final after release", "24 ns", "startup_settle", 1, None),
+    ("Keeper level against V_R", "within 20 mV", "startup_keeper_offset", 1, None),
 ]
 BEGIN = "<!-- Results table: generated by scripts/datasheet_tables.py --readme; do not edit by hand -->"
 END = "<!-- End of the generated results table -->"
 
 
-def bounds(name):
-    """min and max of a row, from the locked limits or the project's configuration."""
+def row_bounds():
+    """min and max of every row, from the locked limits and the project's configuration."""
+    found = {}
     for path in (ROOT / "signoff/apc.limits.toml", ROOT / "signoff/apc.toml"):
         with open(path, "rb") as stream:
             for spec in tomllib.load(stream).get("spec", []):
-                if spec["name"] == name:
-                    return spec.get("min"), spec.get("max")
-    sys.exit(f"tables: no row {name}")
+                found.setdefault(spec["name"], (spec.get("min"), spec.get("max")))
+    return found
 
 
 def worst(values, low, high):
@@ -177,9 +177,11 @@ def worst(values, low, high):
 def readme_table(extracted, schematic, pending):
     lines = ["| Row | Limit | Model | Schematic | Extracted core | Where (extracted) | Status |",
              "|---|---|---|---|---|---|---|"]
-    for label, limit, names, digits, model in README_ROWS:
-        name = names[0]
-        low, high = bounds(name)
+    limits_of = row_bounds()
+    for label, limit, name, digits, model in README_ROWS:
+        if name not in limits_of:
+            sys.exit(f"tables: no row {name}")
+        low, high = limits_of[name]
         found = extracted.values.get(name, [])
         if not found:
             sys.exit(f"tables: the extracted run has no row {name}")
