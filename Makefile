@@ -5,7 +5,7 @@ CORNER ?= tt
 RATE ?= 1e9
 ZD ?= 0.5
 
-.PHONY: all rtl layout check signoff test loop long-gap compensation records plots clean
+.PHONY: all rtl layout counter check signoff test loop long-gap compensation records plots clean
 
 all: rtl
 
@@ -31,12 +31,22 @@ build/layout/apc_core.spice: build/layout/apc_core.gds layout/extract.py circuit
 
 layout: build/layout/apc_core.gds build/layout/apc_core.spice
 
+# Counter through the stock flow, and its routed netlist on the kit's cells
+# for the supply bench; the flow bench reads the same run's reports
+FLOW_RESULTS = build/flow/results/sky130hd/apc_ctrl/base
+FLOW_SOURCES = rtl/apc_ctrl.sv $(wildcard flow/*) scripts/flow.sh scripts/flow_figures.py
+build/counter/apc_ctrl.spice: $(FLOW_SOURCES) scripts/counter_netlist.py
+	bash scripts/flow.sh
+	$(PYTHON) scripts/counter_netlist.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $@
+
+counter: build/counter/apc_ctrl.spice
+
 # Unit tests of the measurement code
 check:
 	$(PYTHON) -m pytest -q tests
 
 # Every row at every corner, on the macro and on the drawn core
-signoff: rtl layout
+signoff: rtl layout counter
 	status=0; \
 	signoff run signoff/apc.toml || status=1; \
 	signoff run signoff/core.toml || status=1; \
