@@ -26,3 +26,8 @@ export PLACE_DENSITY = 0.5
 
 export HOLD_SLACK_MARGIN = 0.1
 export NUM_CORES = 2
+
+# Clock
+# The counter gates its own clocks with the kit's gate cells; the hook keeps
+# the clock tree out.
+export PRE_CTS_TCL = $(FLOW_DIR)/clock_nets.tcl

@@ -23,11 +23,13 @@ module apc_ctrl (
     logic       burst_void;
     logic [5:0] code_up;
     logic [5:0] code_down;
-    logic [5:0] hold_or_down;
-    logic [5:0] hold_or_up;
     logic [5:0] code_next;
     logic [5:0] preset_n;
     logic [5:0] clear_n;
+    logic       enable_sequence;
+    logic       clk_sequence;
+    logic       clk_steps;
+    logic       clk_code;
 
     // Synchronise power-down
     // Both stages reset high, so the cycles after rst_n rises count as a
@@ -42,20 +44,50 @@ module apc_ctrl (
         end
     end
 
+    // Gate the clocks
+    // Through a burst's data the sequencer holds until burst_en falls or
+    // power-down arrives, the code changes only on a strobe, and its steps
+    // follow the code only while the node is reset, so these three clocks
+    // stop; the synchroniser alone runs on clk throughout. Each enable is
+    // high whenever a flop that it clocks would change at the next edge.
+    assign enable_sequence = rst_int | smp | strobe | !burst_en | power_sync;
+
+`ifdef SYNTHESIS
+    // The kit's gate cells, each driving its 6 to 12 flops without a tree,
+    // so that the outputs' clock arrives within the output budget.
+    sky130_fd_sc_hd__dlclkp_2 sequence_gate (.CLK(clk), .GATE(enable_sequence), .GCLK(clk_sequence));
+    sky130_fd_sc_hd__dlclkp_2 steps_gate (.CLK(clk), .GATE(rst_int), .GCLK(clk_steps));
+    sky130_fd_sc_hd__dlclkp_2 code_gate (.CLK(clk), .GATE(strobe), .GCLK(clk_code));
+`else
+    // Each gate as the cell works: a latch open while clk is low, then AND
+    logic sequence_enabled;
+    logic steps_enabled;
+    logic code_enabled;
+    always_latch begin
+        if (!clk) begin
+            sequence_enabled = enable_sequence;
+            steps_enabled    = rst_int;
+            code_enabled     = strobe;
+        end
+    end
+    assign clk_sequence = clk & sequence_enabled;
+    assign clk_steps    = clk & steps_enabled;
+    assign clk_code     = clk & code_enabled;
+`endif
+
     // Precompute both steps, saturating
-    // The code holds for at least seven cycles between counts, so these
-    // registers are current at every count, and dec only selects between them.
-    always_ff @(posedge clk) begin
+    // The node is reset for at least five cycles after each count and after
+    // rst_n, so these registers are current at every count, and dec only
+    // selects between them.
+    always_ff @(posedge clk_steps) begin
         code_up   <= (code == 6'd63) ? code : code + 6'd1;
         code_down <= (code == 6'd0) ? code : code - 6'd1;
     end
 
-    // Select on dec last
+    // Select on dec
     // dec comes from the latch late in the strobe cycle, so it drives only
-    // the last multiplexer ahead of the code register.
-    assign hold_or_down = strobe ? code_down : code;
-    assign hold_or_up   = strobe ? code_up : code;
-    assign code_next    = dec ? hold_or_down : hold_or_up;
+    // the multiplexer ahead of the code register.
+    assign code_next = dec ? code_down : code_up;
 
     // Load init on reset
     // Each code bit is a flop with set and clear, so rst_n loads init without
@@ -64,7 +96,7 @@ module apc_ctrl (
     assign clear_n  = {6{rst_n}} | init;
 
     for (genvar i = 0; i < 6; i++) begin : code_bit
-        always_ff @(posedge clk or negedge clear_n[i] or negedge preset_n[i]) begin
+        always_ff @(posedge clk_code or negedge clear_n[i] or negedge preset_n[i]) begin
             if (!clear_n[i])
                 code[i] <= 1'b0;
             else if (!preset_n[i])
@@ -78,7 +110,7 @@ module apc_ctrl (
     // The flag clears only once burst_en is seen low, so a cut burst is never
     // released again part-way through its data. A burst that starts during
     // power-down is not cut: its release waits for the rest time.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk_sequence or negedge rst_n) begin
         if (!rst_n)
             burst_void <= 1'b1;
         else if (power_sync && !rst_int)
@@ -91,7 +123,7 @@ module apc_ctrl (
     // These reset values are also what the first edge after reset loads,
     // because power_sync is still high then, so a release of rst_n close to
     // an edge leaves none of them out of step.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk_sequence or negedge rst_n) begin
         if (!rst_n) begin
             strobe     <= 1'b0;
             rst_int    <= 1'b1;
