@@ -2,11 +2,11 @@
 * One 64-bit burst at 1 Gb/s, zero density 0.5 unless the run sets zd, from
 * code 30, at the shortest gap. The counter runs on transistors: the flow's
 * routed netlist on the kit's cells, with its wiring, clocked at 250 MHz. The
-* macro's current is vdda and the counter's vddd together, averaged over the
-* burst's data, over its whole burst period, and over the parked time after
-* it (reset closed, data low). The DAC output flows from the laser supply,
-* and the drivers of the macro's inputs sit on a bench supply of their own,
-* so neither is counted.
+* macro's current is vdda and the counter's vddd together, its clock's
+* driver included, averaged over the burst's data, over its whole burst
+* period, and over the parked time after it (reset closed, data low). The
+* DAC output flows from the laser supply, and the drivers of the macro's
+* other inputs sit on a bench supply of their own, so neither is counted.
 .include ../circuits/apc_analog.sp
 .include ../build/counter/apc_ctrl.spice
 .include lib/laser.sp
@@ -20,8 +20,11 @@ Vgain gain 0 1
 Xlaser iout ioutb mon gain vlaser vpd laser_monitor
 
 * Inputs through the kit's buf_2
+* The clock's driver sits on the counted supply: the counter's clock pin
+* drives its gates and synchroniser directly, and that charge is the
+* counter's.
 Vpwrdn pwrdnideal 0 0
-Xclockdrive clk clkpin vddd vssa digital_driver
+Xclockdrive clk clkpin vddc vssa digital_driver
 Xresetdrive rst_n rstpin vddd vssa digital_driver
 Xburstdrive burst_en burstpin vddd vssa digital_driver
 Xpwrdndrive pwrdnideal pwr_dn vddd vssa digital_driver
@@ -66,12 +69,14 @@ let iddcycle = -(icycleanalog + icyclecounter) * 1e6
 let iddparked = -(iparkedanalog + iparkedcounter) * 1e6
 let iddanalog = -ianalog * 1e6
 let iddcounter = -icounter * 1e6
+let iddcyclecounter = -icyclecounter * 1e6
 let iddparkedcounter = -iparkedcounter * 1e6
 echo "idd_ua = $&idd"
 echo "idd_cycle_ua = $&iddcycle"
 echo "idd_parked_ua = $&iddparked"
 echo "idd_vdda_ua = $&iddanalog"
 echo "idd_counter_ua = $&iddcounter"
+echo "idd_cycle_counter_ua = $&iddcyclecounter"
 echo "idd_parked_counter_ua = $&iddparkedcounter"
 .endc
 .end
