@@ -34,6 +34,9 @@ follower and both clamps, each from a replica; and the follower load's gate
 line, a diode of its own. ``apc_ctrl`` is the counter with its burst control,
 a SystemVerilog module that goes through the stock OpenROAD flow on
 sky130_fd_sc_hd and runs on ``vddd`` at the same voltage, clocked at 250 MHz.
+It gates its own clocks, so that through a burst's data only its
+synchroniser runs, and its ``vddd`` current counts with ``vdda`` in the supply
+rows.
 The laser and the monitor photodiode are yours and sit outside the macro.
 
 Block diagram
@@ -93,7 +96,8 @@ Pin                                  Direction Description
 ============================ ========= ==================================================
 Port                         Direction Description
 ============================ ========= ==================================================
-``clk``                      input     250 MHz clock
+``clk``                      input     250 MHz clock; edges of 0.2 ns or less,
+                                       about 20 fF
 ``rst_n``                    input     Asynchronous reset, active low; loads ``init``
 ``burst_en``                 input     High during a burst, preamble included;
                                        synchronous to ``clk``
@@ -255,8 +259,9 @@ clock uncertainty and a 5 % derate:
 Port                             Budget
 ================================ =========================================================
 ``burst_en``                     Arrives within 1.6 ns of the edge
-``dec``                          Arrives within 2.6 ns of the edge that raised ``strobe``
-Outputs                          Settle 1.5 ns before the next edge
+``dec``                          Arrives within 2.75 ns of the edge that raised ``strobe``
+``strobe``                       Leaves within 1.9 ns of the edge
+Other outputs                    Settle 1.5 ns before the next edge
 ``rst_n``, ``pwr_dn``, ``init``  Reach their flops within one period; no hold check
 ================================ =========================================================
 
@@ -317,26 +322,36 @@ the specification sets none. The tables are written by
 Counter
 ~~~~~~~
 
-From the sign-off run of commit 0eac36a (the ``flow`` and ``logic``
-benches). The counter's current sits on ``vddd`` and is the flow's estimate
-from the standard cells' Liberty files after routing, not a transistor
-simulation. The kit has no 85 C library, so the leakage is read at 100 C and
-1.95 V, which overstates it. Its logic is checked by a self-checking testbench
-in Icarus against a reference model written apart from the RTL, and its timing
-at the flow's slow corner (ss, 1.60 V, -40 C) and fast corner (ff, 1.95 V,
--40 C).
+From the sign-off run of commit 0623712 (the ``flow``, ``logic`` and
+``supply`` benches). The counter's current sits on ``vddd``. The supply bench
+simulates the flow's routed netlist on the kit's transistor-level cells,
+with each routed net's capacitance lumped to ground, beside the analog blocks
+through one burst; its ``vddd``, with the buf_2 that drives its clock pin,
+counts in the supply rows above. The flow's
+own estimate from the standard cells' Liberty files counts every clock gate
+open. The kit has no 85 C library, so the leakage is read at 100 C and
+1.95 V, which overstates it. Its logic is checked by a self-checking
+testbench in Icarus against a reference model written apart from the RTL,
+and its timing at the flow's slow corner (ss, 1.60 V, -40 C) and fast corner
+(ff, 1.95 V, -40 C).
 
 =============================================== ================================= ======== ========
 Figure                                          Conditions                        Limit    Result
 =============================================== ================================= ======== ========
-Counter current, clock running                  tt, 25 C, 1.80 V, 250 MHz,        –        299 uA
-                                                inputs quiet
-Counter current, clock stopped                  ff, 100 C, 1.95 V                 –        0.94 uA
+Counter current through a burst's data          transistors, tt, 250 MHz, 1 Gb/s, –        20.1 uA
+                                                zero density 0.5
+Counter current over a burst period             the same, count included          –        57.0 uA
+Counter current parked between bursts           transistors, tt, 250 MHz, gates   –        112 uA
+                                                open
+Counter current, flow's estimate                tt, 25 C, 1.80 V, 250 MHz, every  –        163 uA
+                                                gate open, inputs quiet
+Counter current, clock stopped                  ff, 100 C, 1.95 V, flow's         –        0.97 uA
+                                                estimate
 Testbench failures                              Icarus                            0        0
 Unknown outputs after reset                     Icarus, ``dec`` unknown           0        0
 Routing and DRC violations                      after the stock flow              0        0
-Setup slack                                     slow and fast corners, 5 % derate 0 ns min 0.081 ns
-Hold slack                                      slow and fast corners, 5 % derate 0 ns min 0.137 ns
+Setup slack                                     slow and fast corners, 5 % derate 0 ns min 0.082 ns
+Hold slack                                      slow and fast corners, 5 % derate 0 ns min 0.132 ns
 =============================================== ================================= ======== ========
 
 Beyond the specification
@@ -358,8 +373,8 @@ holds X and R near V_R with the biases off.
 
 The counter keeps its code through power-down, issues no strobe while the
 synchronised ``pwr_dn`` is high and never leaves a strobe without its count.
-It clocks every flop on every cycle, so its ``vddd`` current does not fall by
-itself in power-down. You must stop ``clk`` at its source while ``pwr_dn`` is
+Its clock gates stay open while the node is parked, so its ``vddd`` current
+does not fall by itself in power-down. You must stop ``clk`` at its source while ``pwr_dn`` is
 high, no earlier than two cycles after ``pwr_dn`` rises and restarted before
 it falls. The counter then draws only its leakage.
 
@@ -388,7 +403,7 @@ core simulated from its extracted layout, unless another run is named.
   Drawn core, case R1). The decision rows hold.
 - The follower's load passes from the compensation switch to the sink as the
   compensation PMOS lets go, after S1 has begun to take A's current, not
-  before: strict make-before-break cost about 100 uA of active current.
+  before: strict make-before-break cost about 100 uA of ``vdda`` current.
 - At release ``ncas`` falls to 0.55 to 0.61 V before the bias block's master
   conducts, and X dips 5 to 68 mV below its final level. The first burst
   after wake-up then decides -8.86 uA from the reference at sf, within its
@@ -410,6 +425,11 @@ core simulated from its extracted layout, unless another run is named.
   carry about 0.5 uA from the search (sign-off run of commit 26e456a), and
   the model, whose latch deck has no leakage, sits
   1.29 uA from the transistors there.
+- The power-down row counts ``vdda`` alone, 3.33 uA at ff_hot. The
+  counter's leakage with its clock stopped is the flow's Liberty estimate,
+  0.97 uA at ff, 100 C and 1.95 V (sign-off run of commit 0623712), not a
+  transistor run; with its clock left running it draws about 112 uA
+  (Design review, section Counter clock gates, case G14).
 - The whole CI run took 117.6 CPU-minutes (18.1 min on 8 cores) in that run,
   with other work beside it, against the project's aim of 100.
 

@@ -358,6 +358,16 @@ architecture.
 - One driver pair (D, DB) drives S1, the compensation switch and the DAC's
   data pair, so ``apc_databuf`` has no separate DAC outputs. D and DB overlap
   high rather than cross, and ``pwr_dn`` holds them in power-down.
+- The active current counts the counter's ``vddd`` with ``vdda``, because
+  the specification's row covers the whole macro; that document's section
+  Budgets set the 1.5 mA against ``vdda`` alone and took the counter's
+  current from the flow's power report. The supply bench simulates the
+  counter's routed netlist on transistors for it, and the counter gates its
+  own clocks with three of the kit's gate cells, so that only its two
+  synchroniser flops run through a burst's data (20 uA of its 1450 uA at tt,
+  the clock's driver included).
+  The flow builds no clock tree: each gate drives its flops directly (APC
+  counter, section Clock gates).
 - The follower's current is held constant by a sink on Y, switched at its
   source and biased from a gate line of its own (section The compensation
   network), and Y carries an 8 pF MIM capacitor (4000 um2). Neither is in
@@ -372,8 +382,8 @@ architecture.
 The counter in power-down
 -------------------------
 
-The counter clocks every flop on every cycle, so you must stop ``clk`` at its
-source while ``pwr_dn`` is high; the rules, the shortest ``pwr_dn`` pulse and
+The counter's clock gates stay open while the node is parked, so you must
+stop ``clk`` at its source while ``pwr_dn`` is high; the rules, the shortest ``pwr_dn`` pulse and
 the counter's current with the clock running and stopped are in the
 bedrail-apc datasheet, sections Power-down and wake-up, Counter, and Beyond
 the specification.

@@ -395,7 +395,7 @@ Changed plan
        decided +35 to +56 uA, in the sign-off run of commit 6f3c678). Both
        were taken back.
      - ``supply`` at tt
-     - Fixed by the load on a gate line of its own (case D2): 1431 uA at tt,
+     - Fixed by the load on a gate line of its own (case D2): 1431 uA of vdda at tt,
        met
    * - N4
      - A ``pwr_dn`` pulse shorter than a clock period cuts the biases but is
@@ -474,7 +474,7 @@ cases in it (cases R1 onwards). Results are from the sign-off run of commit
        failures, section Bias branches cut for the active current.
      - ``supply`` at tt, with own rows at zero densities 0 and 0.75 and the
        parked current
-     - 1431 uA at tt, 1 Gb/s, zero density 0.5, met and off the pending list;
+     - 1431 uA of vdda at tt, 1 Gb/s, zero density 0.5, met and off the pending list;
        920 uA at zero density 0 and 1163 uA at 0.75; 901 uA parked between
        bursts
    * - D3
@@ -557,7 +557,7 @@ cases in it (cases R1 onwards). Results are from the sign-off run of commit
      - Marginal; fails on the D variant
      - The switch stays on ``comp_gate_p``.
      - ``supply`` at tt
-     - 1431 uA at tt, met
+     - 1431 uA of vdda at tt, met
    * - R5
      - The load's 540 uA, switched at every edge, returned along the shared
        ``vssa`` track for about 71 um, about 4 mV steps under the capacitors'
@@ -583,3 +583,99 @@ The reviewer also ran, with no fault found: the sink's kicks against
 leakage at ff_hot and the layout's wiring of the new devices. Not run by the
 reviewer: the mismatch rows, the loops, ``overload``, ``core_dc``, ``model``
 and ``powerdown`` on the reviewed design; those run in the sign-off run.
+
+Counter clock gates
+-------------------
+
+The counter's clock gates, the flow without a clock tree and the supply
+bench that counts the counter on transistors were reviewed once by a
+reviewer who had only the specification and the changed plan, on commit
+126bb00. Results now are from the sign-off run of commit 0623712 unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - G0
+     - The supply rows counted vdda alone; with the counter on transistors
+       the macro drew 1608 uA at tt.
+     - Blocks active_current
+     - The counter gates its clocks; no clock tree.
+     - ``supply`` at tt
+     - 1450 uA, met
+   * - G8
+     - The ``clk`` pin drives the gates and the synchroniser with no buffer,
+       and the timing assumes 0.2 ns edges that no document stated.
+     - Marginal
+     - The datasheet and the counter's document state edges of 0.2 ns or
+       less and the pin's 20 fF.
+     - The flow's timing with the pin's edge raised
+     - Slow-corner setup slack 0.08 ns at 0.2 and 0.3 ns edges, 0.04 ns at
+       0.4 ns, -0.01 ns at 0.5 ns
+   * - G9
+     - ``strobe`` left its pin 2.06 ns after the edge at the slow corner,
+       through a delay cell as port buffer, leaving the latch 0.79 ns to
+       return ``dec`` against the 0.95 ns it takes for 1 mV at ss_cold
+       (0.88 ns before the gates).
+     - Serious near the decision point
+     - ``strobe`` has an output budget of 1.9 ns and ``dec`` an input delay
+       of 2.75 ns, their sum with the latch's delay.
+     - ``flow`` (own constraints)
+     - ``strobe`` at 1.78 ns, 0.97 ns for the latch; setup slack 0.082 ns,
+       hold 0.132 ns
+   * - G10
+     - The clock pin's charge came from the bench's driver on an uncounted
+       supply: 9.17 uA against the counter's counted 10.05 uA.
+     - Misleading figure
+     - The clock's buf_2 sits on the counted supply.
+     - ``supply`` at tt
+     - Counter 20.1 uA through the data; 1450 uA in all, met
+   * - G11
+     - The data window is the counter's quietest time; over a burst period it
+       draws about five times as much.
+     - Misleading figure
+     - The bench prints the counter's current over the burst period and
+       parked too, and the documents give all three.
+     - ``supply`` at tt
+     - 20.1 uA through the data, 57.0 uA over the burst period, 112 uA
+       parked
+   * - G14
+     - In power-down the gates stay open through ``rst_int``, and the
+       power-down row counts vdda alone.
+     - Misleading figure
+     - None in the design; the datasheet asks you to stop ``clk`` at its
+       source in power-down, and the row's scope is on the pending list
+       (``powerdown_vddd``).
+     - ``powerdown`` at ff_hot; ``supply`` parked
+     - 3.33 uA of vdda; 0.97 uA of counter leakage from the flow's estimate;
+       112 uA if the clock runs
+   * - G15
+     - The documents still said that every flop clocks on every cycle and
+       gave the flow's 299 uA.
+     - Wrong documents
+     - The documents give the gates and the transistor figures.
+     - This run's tables
+     - Updated
+
+The reviewer found no fault in the other cases. Its gate-level simulation of
+the routed netlist with the kit's functional models passed the counter's
+testbench, 179,607 checks with no failure and no unknown output, which
+covers the enables (G1), the steps being current at every count (G2) and
+power-down during the data and the strobe (G3). Its transistor run showed no
+pulse on the gated clocks through the data, 0.62 mV at most (G5), and its
+two-burst run gave 1428.8 and 1434.7 uA at codes 32 and 31 (G12). The
+flow's timing reports the three gates' checks, 1.05 ns of setup and
+0.14 ns of hold at worst (G6), and the synchroniser's hold to the gated flops
+at 0.091 ns on commit 126bb00 (G7). Read, not simulated: ``rst_n`` released
+near an edge, which loads every sequencer flop's reset value while the
+synchroniser is still high (G4), and the lumped wiring, whose charge does
+not depend on its resistance (G13). Not run by the reviewer: a timed
+gate-level simulation, and metastability through the synchroniser into
+``strobe``.

@@ -104,7 +104,7 @@ Hand-over timed by a latch on D and DB
    S1 began to take A's at ss_cold, behind the logic's own delay. Gating the
    load's switch with D alone made the hand-over make-before-break at both
    edges, but the follower then carried the mirror and the load together
-   through both overlaps: 1530 uA on the extracted core against 1433 uA with
+   through both overlaps: 1530 uA of vdda on the extracted core against 1433 uA with
    the switch on ``comp_gate_p``. Neither was kept; the hand-over is listed
    on ``signoff/pending``.
 
@@ -271,6 +271,22 @@ Setup at the slow corner
    The path from ``dec`` through the adder into the code register missed setup
    by 1.5 ns at the slow corner. Both steps are now computed ahead and ``dec``
    selects between them last.
+
+Counter current left out of the active current
+   The supply bench measured ``vdda`` alone and the counter's current was
+   reported apart, from the flow, so no row added the two. Counted on
+   transistors (the flow's routed netlist, supply bench at tt, 1 Gb/s, zero
+   density 0.5, commit 494f792), the counter drew 176 uA through a burst's
+   data and the macro 1608 uA against 1500: all 27 flops ran on every edge,
+   behind a clock tree of three clkbuf_16 and a dummy load. Smaller clock
+   buffers alone gave 115 uA, and steps computed without registers 71 uA but
+   missed setup by 2.07 ns, because synthesis folded ``dec`` into the adder.
+   One gate under the flow's clock tree gave 62 uA and missed the output
+   budget by 0.74 ns, the tree adding 0.9 ns of latency. The counter now
+   gates its sequencer, its steps and its code with three of the kit's gate
+   cells, each driving its flops without a tree: 10 uA of ``vddd`` and
+   1440 uA in all (commit 126bb00; 20 uA and 1450 uA from commit 0623712,
+   which counts the clock's driver too).
 
 Co-simulation bridges
    Three faults of the co-simulation wrapper were found before the loop ran:
