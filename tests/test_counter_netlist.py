@@ -106,25 +106,15 @@ def test_wiring_lumped_per_net(tmp_path):
     assert wires == {"_001_": "1.2f", "clear_n0": "0.5f", "clk": "20f"}
 
 
-def test_unconnected_input_is_refused(tmp_path):
-    verilog = VERILOG.replace("    .SET_B(init[0]),\n", "")
-    with pytest.raises(counter_netlist.NetlistError, match="SET_B"):
-        convert(tmp_path, verilog=verilog)
-
-
-def test_unknown_cell_is_refused(tmp_path):
-    verilog = VERILOG.replace("sky130_fd_sc_hd__inv_1 _090_", "sky130_fd_sc_hd__inv_9 _090_")
-    with pytest.raises(counter_netlist.NetlistError, match="inv_9"):
-        convert(tmp_path, verilog=verilog)
-
-
-def test_spef_net_missing_from_netlist_is_refused(tmp_path):
-    spef = SPEF.replace("*3 clk", "*3 clk_lost")
-    with pytest.raises(counter_netlist.NetlistError, match="clk_lost"):
-        convert(tmp_path, spef=spef)
-
-
-def test_missing_port_is_refused(tmp_path):
-    verilog = VERILOG.replace(" input dec;\n", "")
-    with pytest.raises(counter_netlist.NetlistError, match="dec"):
-        convert(tmp_path, verilog=verilog)
+@pytest.mark.parametrize("source, old, new, message", [
+    ("verilog", "    .SET_B(init[0]),\n", "", "SET_B"),
+    ("verilog", "sky130_fd_sc_hd__inv_1 _090_", "sky130_fd_sc_hd__inv_9 _090_", "inv_9"),
+    ("verilog", " input dec;\n", "", "dec"),
+    ("spef", "*3 clk", "*3 clk_lost", "clk_lost"),
+], ids=["unconnected input", "unknown cell", "missing port", "net missing from the netlist"])
+def test_faulty_input_is_refused(tmp_path, source, old, new, message):
+    texts = {"verilog": VERILOG, "spef": SPEF}
+    assert old in texts[source]
+    texts[source] = texts[source].replace(old, new)
+    with pytest.raises(counter_netlist.NetlistError, match=message):
+        convert(tmp_path, **texts)
