@@ -430,8 +430,6 @@ core simulated from its extracted layout, unless another run is named.
   0.97 uA at ff, 100 C and 1.95 V (sign-off run of commit 0623712), not a
   transistor run; with its clock left running it draws about 112 uA
   (Design review, section Counter clock gates, case G14).
-- The whole CI run took 117.6 CPU-minutes (18.1 min on 8 cores) in that run,
-  with other work beside it, against the project's aim of 100.
 
 Plots
 -----

@@ -270,8 +270,9 @@ First whole circuit
        CPU-minutes at commit baa718a, on the same benches (the last two write
        the extracted core in a sorted order and gave identical figures). Three
        of the four are over the aim of 100 CPU-minutes; the machine's speed
-       moves the same work by a third. Open, on the pending list as
-       ``ci_time``. By the run folders' file times
+       moves the same work by a third. The whole ``.ci/run`` of commit 786d5f3,
+       run alone, took 11.0 min and 57.6 CPU-minutes, under the aim, and
+       ``ci_time`` is off the pending list. By the run folders' file times
        the model bench takes about 4 CPU-minutes and the loop bench's own
        model measurement about 2 more.
    * - L6
@@ -503,9 +504,9 @@ cases in it (cases R1 onwards). Results are from the sign-off run of commit
      - Risks landing on a 2-core machine
      - No case, corner or sample dropped.
      - Wall and CPU time of ``.ci/run``
-     - 18.1 min and 117.6 CPU-minutes, with other work beside it; over the aim,
-       on the pending list as ``ci_time``; the closing run's figures are in the
-       closing note
+     - 18.1 min and 117.6 CPU-minutes at commit 0eac36a, with other work
+       beside it; 11.0 min and 57.6 CPU-minutes at commit 786d5f3, run alone,
+       under the aim and off the pending list
    * - D6
      - Thin margins: A's dip, bias settling, the first burst after wake-up.
      - Thin margins
