@@ -24,7 +24,6 @@ PORTS = (["clk", "rst_n", "burst_en", "pwr_dn", "dec"]
          + ["strobe", "rst_int", "smp"]
          + [f"code[{bit}]" for bit in range(5, -1, -1)])
 SUPPLY = {"VPWR": "vddd", "VPB": "vddd", "VGND": "vssd", "VNB": "vssd"}
-CELL_PREFIX = "sky130_fd_sc_hd__"
 INSTANCE = re.compile(r"^(\S+)\s+(\\\S+|\S+)\s*\((.*)\)$", re.S)
 CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]*)\s*\)")
 DECLARATION = re.compile(r"^(input|output|wire)\s+(\[(\d+):(\d+)\]\s+)?(.+)$", re.S)
@@ -148,7 +147,7 @@ def write_subcircuit(module, nets, instances, cell_ports, caps, out):
     ]
     floating = 0
     for cell, name, connections in instances:
-        if not cell.startswith(CELL_PREFIX) or cell not in cell_ports:
+        if cell not in cell_ports:
             raise NetlistError(f"{name}: {cell} is not a kit cell")
         pins = []
         for pin in cell_ports[cell]:
