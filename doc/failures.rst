@@ -288,6 +288,16 @@ Counter current left out of the active current
    1440 uA in all (commit 126bb00; 20 uA and 1450 uA from commit 0623712,
    which counts the clock's driver too).
 
+Strobe late behind its clock gate
+   With the gates in and the output budgets unchanged, the flow kept a slow
+   delay cell as ``strobe``'s port buffer, and ``strobe`` left its pin
+   2.06 ns after the edge at the slow corner (1.91 ns before the gates). The
+   latch then had 0.79 ns to return ``dec`` against the 0.95 ns it takes to
+   resolve 1 mV at ss_cold (flow's timing of commit 126bb00). ``strobe`` now
+   has an output budget of its own, 1.9 ns after the edge, and ``dec`` an
+   input delay of 2.75 ns, the sum with the latch's delay: ``strobe`` leaves
+   at 1.78 ns and the latch has 0.97 ns (commit 0623712).
+
 Co-simulation bridges
    Three faults of the co-simulation wrapper were found before the loop ran:
    kit inverters wired in the wrong pin order (outputs stuck at 1.43 V), an
