@@ -32,7 +32,7 @@ def main():
     counter.unlink(missing_ok=True)
     counter.symlink_to(spice.ROOT / "build/rtl/apc_ctrl.vvp")
 
-    # The whole loop on transistors
+    # Analog blocks on transistors, counter in co-simulation
     print(f"loop: simulating the whole loop at {corner}", file=sys.stderr, flush=True)
     try:
         _, log = spice.simulate("benches/loop64.sp", folder, "loop32", header, netlist,

@@ -452,8 +452,9 @@ X - R at the strobe against the difference of monitor and reference current at
 
 .. image:: plot_difference.png
 
-The code after each of bursts 1 to 8 at every corner, on transistors (markers)
-and in the model (lines):
+The code after each of bursts 1 to 8 at every corner, from the loop bench
+(markers: analog blocks on transistors, counter from its RTL) and from the
+model (lines):
 
 .. image:: plot_loop_corners.png
 

@@ -58,8 +58,8 @@ Parameters
 The model bench (``model``, a command bench of ``signoff/apc.toml``) measures
 every parameter at its corner, in its own run, on the cells that the
 configuration signs off (the comparator core from its extracted layout). The
-loop bench runs the same block benches before its transistor loop, since no
-bench shares its results.
+loop bench runs the same block benches before its loop run, since no bench
+shares its results.
 
 ============================= ================ ==========================================================
 Parameter                     Deck             How it is read
@@ -130,10 +130,10 @@ ties at the two edges sum to 0.73 pF, so X - R loses 6.8 % of itself at every
 one while D and DB overlap, and the slope over 32 ones is 1.28 mV/uA against
 3.0 mV/uA for a plain integrator on 10.8 pF (design review, case N2).
 
-The loop bench scores the whole loop on transistors against the model's
-codes at its corner (row ``loop_corners``). In the same run both took the
-codes 27 28 29 30 29 30 29 30 from code 26 at all five corners, a score of
-0 LSB.
+The loop bench scores the loop, with the analog blocks on transistors and the
+counter from its RTL in co-simulation, against the model's codes at its corner
+(row ``loop_corners``). In the same run both took the codes 27 28 29 30 29 30
+29 30 from code 26 at all five corners, a score of 0 LSB.
 
 Records
 -------

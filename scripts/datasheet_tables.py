@@ -295,7 +295,8 @@ def main():
     for title, words, rows in (
             ("Decision point", "The model's figures come from the model bench of that run, which measures its "
                                "parameters at each corner.", decision),
-            ("Loop", "The loop rows run the whole macro with the counter on transistors.", loop),
+            ("Loop", "The loop rows run the analog blocks on transistors and the counter from its RTL in "
+                     "co-simulation, with standard-cell buffers on its outputs.", loop),
             ("Wake-up and supply", "Supply currents count vdda and the counter's vddd together, with the "
                                    "counter's routed netlist on transistors; they exclude the DAC's output and the "
                                    "reference's own current.", supply),
