@@ -185,7 +185,10 @@ def main():
     parser.add_argument("spef", help="the flow's final SPEF, 6_final.spef")
     parser.add_argument("out", help="SPICE file to write")
     arguments = parser.parse_args()
-    library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
+    if not os.environ.get("PDK_ROOT"):
+        print("counter netlist: PDK_ROOT must point at the kit", file=sys.stderr)
+        return 1
+    library = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref",
                            "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
     try:
         progress(f"reading {arguments.verilog}")

@@ -105,7 +105,7 @@ Every figure is from the sign-off run of commit 0623712: `signoff run` of `signo
 | Keeper level against V_R | within 20 mV |  | 26.2 | 26.2 (range -14.8 to 26.2) | ss_cold | pending |
 <!-- End of the generated results table -->
 
-In the same run the drawn core's own configuration, `signoff/core.toml`, ends SIGNOFF PASS: no DRC violation in KLayout's and Magic's decks, 29 devices and 15 ports matching in LVS, 1446 fF of extracted wiring, and the locked row `core_decision_error` from -2.99 to +0.01 uA at tt, ss_cold and ff_hot (1 Gb/s, zero density 0.75). Both configurations catch every planted fault (four in `signoff/apc.toml`, one in `signoff/core.toml`). Later commits change documents, comments, reasons on the pending list, the form of one unit test and a redundant check in the counter's netlist script, which writes the same netlist; the whole `.ci/run` of the latest of them is green with the same figures.
+In the same run the drawn core's own configuration, `signoff/core.toml`, ends SIGNOFF PASS: no DRC violation in KLayout's and Magic's decks, 29 devices and 15 ports matching in LVS, 1446 fF of extracted wiring, and the locked row `core_decision_error` from -2.99 to +0.01 uA at tt, ss_cold and ff_hot (1 Gb/s, zero density 0.75). Both configurations catch every planted fault (four in `signoff/apc.toml`, one in `signoff/core.toml`). Later commits change documents, comments, reasons on the pending list, the form of one unit test, and a redundant check and the kit path's silent default in the counter's netlist script, which writes the same netlist; the whole `.ci/run` of the latest of them is green with the same figures.
 
 ## Using it
 
